@@ -24,9 +24,10 @@ let run = 0
 while run < 2
   let ictrl = currents[run]
   alter iref dc = $&ictrl
-* 26 periods after the ramp at a gain down to 1 MHz/uA
+* 26 periods after the ramp at a gain down to 1 MHz/uA, step a two-hundredth of a period
   let stop = 1u + 26 / (1e12 * ictrl)
-  tran 0.1n $&stop
+  let step = 1 / (200e12 * ictrl)
+  tran $&step $&stop
   let ramp1 = v(xdut.xring.ramp1)
   let ramp2 = v(xdut.xring.ramp2)
   let ramp3 = v(xdut.xring.ramp3)

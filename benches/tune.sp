@@ -28,8 +28,10 @@ while run < length(currents)
   let ictrl = currents[run]
   alter iref dc = $&ictrl
 * at least seven periods for a gain down to 1 MHz/uA, the first one for settling
+* the step follows the period, about a two-hundredth of it at that gain
   let stop = 7 / (1e12 * ictrl)
-  tran 0.1n $&stop
+  let step = stop / 1400
+  tran $&step $&stop
   let ramp1 = v(xdut.xring.ramp1)
   let ramp2 = v(xdut.xring.ramp2)
   let ramp3 = v(xdut.xring.ramp3)
