@@ -17,7 +17,7 @@ xsb sbn sb dvdd 0 bench_inverter
 xdut avdd dvdd 0 ictrl sb out lewsaw
 cload out 0 50f
 
-.tran 0.1n 1.4u
+.tran 0.15n 1.1u
 .control
 run
 let ramp1 = v(xdut.xring.ramp1)

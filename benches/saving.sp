@@ -32,7 +32,7 @@ while run < 4
   let sbn = vddcs * modes[run]
   alter iref dc = $&ictrl
   alter vsbn dc = $&sbn
-  tran 0.1n 500n
+  tran 0.15n 500n
   meas tran start when v(out)=$&half rise=2
   meas tran stop when v(out)=$&half rise=8
   meas tran avdd_current avg i(vavdd) from=$&start to=$&stop

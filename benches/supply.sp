@@ -33,7 +33,8 @@ while run < 3
   let pass = 0
   while pass < 3
     alter iref dc = $&reference
-    tran 0.1n 400n
+* six periods and the start at a gain down to 0.9 MHz/uA, step a two-hundredth of a period
+    tran 0.15n 320n
     meas tran start when v(out)=$&half rise=2
     meas tran stop when v(out)=$&half rise=6
     meas tran pin_current avg i(vpin) from=$&start to=$&stop
