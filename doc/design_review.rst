@@ -100,3 +100,82 @@ answers it and the run that covers it. Rows marked serious have a run in CI.
        rail-to-rail clock at out, once a ring period, with 49 to 51 % duty.
      - Rows function_tt and function. The planted fault exchanges the latch
        inputs and is caught by function_tt.
+   * - R9
+     - At ss, 125 C, 1.98 V with res and cap high and 50 uA the ring ran at
+       about 45 MHz, because the switched tail came back on about 0.5 ns
+       before its pair had to steer.
+     - serious
+     - The corner ss_hot joins the locked ones. The release chain, from
+       ramp n+4 passing VREF2 to the tail gate within 1 % of vbn, is held to
+       two thirds of its window (2-r)T at 50 uA.
+     - Every locked row at ss_hot in CI. Project row release_share of the
+       release bench (``release_ns``, ``window_ns``) at both supply ends of
+       every corner. ``make crossings``.
+   * - R10
+     - The ratio of the lowest f(50 uA) to the highest f(5 uA) over the
+       corners was 5.26 against the 5.0 needed, before layout and mismatch.
+       At ff_hot and 5 uA the bias copy error was +9 % and the charge
+       mirror's ratio drifted in weak inversion.
+     - serious
+     - The low-current excess is removed at its causes (R13) and the gain
+       is re-centred, so that each end has 5 % margin on the schematic.
+     - Rows f_lo and f_hi on the extracted ring at every corner and both
+       supply ends. ``make crossings``.
+   * - R11
+     - Power at 50 MHz read 0.978 mW at tt against 0.9 mW, and each tail
+       idles for most of its on-time.
+     - moderate
+     - Power is measured again after the bias change. It stays pending after
+       its three recorded attempts until the whole specification is built.
+     - Row power at tt, listed in the pending list with its figure.
+   * - R12
+     - The CI log did not show the pending rows under keys with no colon.
+     - moderate
+     - ``make test`` prints the pending list before the run.
+     - The CI log.
+   * - R13
+     - With the pin at vbn plus a follower's V_GS, no fixed shift keeps the
+       reference cascode saturated at ff_hot and 5 uA while the pin stays
+       under avdd - 0.3 V at ss_cold, 1.62 V and 50 uA.
+     - serious
+     - The bias input holds the reference drain apart from vbn, and the
+       charge mirror's input cascode is biased to stay saturated at 5 uA at
+       ff_hot. The change was read by a second helper before drawing.
+     - Rows f_lo, f_hi, tune_pin_headroom, tune_current, bias_stability and
+       saving at every corner, with the copy error printed by the bias bench.
+       ``make crossings``.
+   * - R14
+     - The release chain was budgeted at 1.98 V, while the ring is about
+       18 % faster at 1.62 V and the logic slower.
+     - serious
+     - The chain is printed and judged at both supply ends of every corner.
+     - Project row release_share at 1.62 and 1.98 V, every corner; row
+       linearity at ss_hot, 1.62 V.
+   * - R15
+     - Once the ring is extracted, a schematic stage run in the model lacks
+       about 9 fF of ramp wiring and reads about 7 % fast.
+     - serious
+     - The model bench reads each ramp net's wiring from the extracted
+       netlist and adds it to its stage run.
+     - Row model, which belongs to the model work and is listed as pending.
+   * - R16
+     - With the extracted ring, the sign-off run grows past 60 core-minutes.
+     - serious
+     - Each bench's maximum step follows its period, its windows are sized
+       by the lowest gain over the corners, and faults aim at the shortest
+       bench that catches them. No corner, sample or row is dropped.
+     - The core-minutes of the CI run, recorded in the README.
+   * - R17
+     - A one-stage bench whose sense input the bench chooses misses the
+       release chain, the vbn dip and the ramp routing, and can pass where
+       the ring fails.
+     - minor
+     - The stage bench runs the drawn stage among its drawn neighbours on one
+       vbn, with the ring's extracted routing, and reads every stage's step.
+     - Row f_hi of the drawn stage at every corner and both supply ends.
+   * - R18
+     - Under a layout fault only nets labelled in the top cell can be probed,
+       so ring benches would crash on missing ramp vectors.
+     - minor
+     - ramp1 to ramp6 are labelled on metal in the ring's top cell.
+     - The layout fault, caught by its check.
