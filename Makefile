@@ -3,7 +3,7 @@ CONFIG := signoff/lewsaw.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup function test pending pytest signoff tables plots crossings states mismatch clean
+.PHONY: all setup function test pending pytest signoff tables plots crossings states mismatch layout clean
 
 all: function
 
@@ -52,6 +52,10 @@ plots: setup
 # long sweeps outside CI, recorded in doc/sweeps
 crossings states mismatch: setup
 	$(PYTHON) tools/sweep.py $@ -j $(JOBS)
+
+# stage and ring GDS into build/gds
+layout: setup
+	$(PYTHON) layout/lewsaw.py
 
 clean:
 	rm -rf build spec

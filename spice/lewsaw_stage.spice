@@ -10,8 +10,6 @@ xpassn vbn en tg vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 xpassp vbn pd tg avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * the pull-down only holds a gate that the pass gate has let go, so it stays minimum
 xpull tg pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* about 25 um from the switches to the tail gate
-cwtg tg vss 2f
 
 * steering pair
 * vgs 0.73 V at 100 uA, ss_cold, in the tables, which leaves the tail 0.28 V with prev at vref1 and avdd at 1.62 V
@@ -23,8 +21,6 @@ xm2 avdd vref1 tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=
 * l=0.5 keeps the gate on the mirror node small, because the cascodes hold the ratio
 xmpd inner mirror avdd avdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
 xmpo outer mirror avdd avdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
-* about 25 um from m1 to the mirror gates
-cwmirror mirror vss 2f
 
 * mirror cascodes
 * gates on vbp hold both mirror drains at the same voltage, so the ratio no longer follows the ramp
@@ -35,8 +31,6 @@ xmco ramp vbp outer avdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=4 ad=1.74 as=
 * ramp capacitor
 * 6.65 um square after the kit's edge bias, about 88 fF, which sets the gain
 xcn ramp vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-* about 70 um joining the capacitor, mirror, discharge switch and leaks
-cwramp ramp vss 5f
 
 * discharge
 * empties the ramp node, about 130 fF, from avdd in about 0.3 ns at ss_cold
@@ -52,8 +46,6 @@ xleak1b ramp leak1b avdd avdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.
 * which keeps vref2 over vref1 between 0.75 and 0.8
 xsn swb sense vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsp swb sense dvdd dvdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* about 25 um to the second inverter
-cwswb swb vss 2f
 * second inverter drives m3 and the switch control, about 6 fF
 xdn dis swb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdp dis swb dvdd dvdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

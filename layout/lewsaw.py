@@ -1,0 +1,553 @@
+#!/usr/bin/env python3
+"""Draw lewsaw_stage and lewsaw_ring into build/gds."""
+
+import math
+import pathlib
+
+import gdstk
+
+# device sizes, as in spice/lewsaw_stage.spice: w, l, nf
+SIZES = {
+    "xmt": (16, 0.5, 4),
+    "xpassn": (2, 0.15, 1),
+    "xpassp": (2, 0.15, 1),
+    "xpull": (1, 0.15, 1),
+    "xm1": (10, 0.35, 2),
+    "xm2": (10, 0.35, 2),
+    "xmpd": (24, 0.5, 8),
+    "xmpo": (12, 0.5, 4),
+    "xmcd": (24, 0.5, 8),
+    "xmco": (12, 0.5, 4),
+    "xcn": (6.5, 6.5, 1),
+    "xm3": (2, 0.15, 1),
+    "xleak2": (1, 0.5, 2),
+    "xleak1a": (0.5, 0.5, 1),
+    "xleak1b": (0.5, 0.5, 1),
+    "xsn": (0.5, 0.15, 1),
+    "xsp": (1, 0.15, 1),
+    "xdn": (1, 0.15, 1),
+    "xdp": (2, 0.15, 1),
+    "xenn1": (1, 0.15, 1),
+    "xenn2": (1, 0.15, 1),
+    "xenp1": (1, 0.15, 1),
+    "xenp2": (1, 0.15, 1),
+    "xpdn": (1, 0.15, 1),
+    "xpdp": (2, 0.15, 1),
+}
+
+# drain, gate, source of the single devices
+TERMINALS = {
+    "xpassn": ("vbn", "en", "tg"),
+    "xpassp": ("vbn", "pd", "tg"),
+    "xpull": ("tg", "pd", "vss"),
+    "xm3": ("ramp", "dis", "vss"),
+    "xleak2": ("ramp", "leak2", "avdd"),
+    "xleak1a": ("ramp", "leak1a", "avdd"),
+    "xleak1b": ("ramp", "leak1b", "avdd"),
+    "xsn": ("swb", "sense", "vss"),
+    "xsp": ("swb", "sense", "dvdd"),
+    "xdn": ("dis", "swb", "vss"),
+    "xdp": ("dis", "swb", "dvdd"),
+    "xenn1": ("en", "dis", "mid"),
+    "xenn2": ("mid", "sb", "vss"),
+    "xenp1": ("en", "dis", "dvdd"),
+    "xenp2": ("en", "sb", "dvdd"),
+    "xpdn": ("pd", "en", "vss"),
+    "xpdp": ("pd", "en", "dvdd"),
+}
+
+STAGE_PORTS = ["avdd", "dvdd", "vss", "vbn", "vbp", "vref1", "sb", "prev",
+               "sense", "ramp", "swb", "leak2", "leak1a", "leak1b"]
+
+RING_STAGES = [
+    # prev, sense, ramp, swb, leak2, leak1a, leak1b
+    ("ramp6", "ramp3", "ramp1", "swb1", "vbp", "vbp", "vbp"),
+    ("ramp1", "ramp4", "ramp2", "swb2", "vbp", "vbp", "avdd"),
+    ("ramp2", "ramp5", "ramp3", "swb3", "vbp", "avdd", "avdd"),
+    ("ramp3", "ramp6", "ramp4", "swb4", "avdd", "avdd", "avdd"),
+    ("ramp4", "ramp1", "ramp5", "swb5", "avdd", "avdd", "avdd"),
+    ("ramp5", "ramp2", "ramp6", "swb6", "avdd", "avdd", "avdd"),
+]
+
+LAYER = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+    "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44),
+    "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
+}
+LABEL = {"met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+PIN = {"met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
+
+# rules, from the kit's device generators (um)
+CONT = 0.17            # licon and mcon
+DIFF_ENC = 0.06        # diff around licon
+GATE_CONT = 0.145      # gate edge to diffusion contact centre
+BAR_GAP = 0.34         # diff edge to the gate bar
+BAR = 0.27             # bar height, licon and 0.05 poly each side
+BAR_MID = BAR_GAP + BAR / 2
+BAR_REACH = 0.42       # last diffusion contact to bar contact, centres
+ENDCAP = 0.13
+STRIP = 0.26           # met1 over a contact column, encloses via1
+TRACK = 0.30           # met2 track
+TRACK_PITCH = 0.50
+TRUNK = 0.40           # met3 trunk
+TRUNK_PITCH = 0.80
+ISLAND_GAP = 0.45
+IMPLANT_MARGIN = 0.30
+WELL_ENC = 0.30
+GRID = 0.005
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Canvas:
+    def __init__(self, cell):
+        self.cell = cell
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        number, datatype = LAYER[layer]
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
+
+    def box(self, layer, x, y, half_x, half_y):
+        self.rect(layer, x - half_x, y - half_y, x + half_x, y + half_y)
+
+    def label(self, layer, text, x, y, half=0.15):
+        number, datatype = LABEL[layer]
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=datatype))
+        number, datatype = PIN[layer]
+        self.cell.add(gdstk.rectangle((snap(x - half), snap(y - half)),
+                                      (snap(x + half), snap(y + half)),
+                                      layer=number, datatype=datatype))
+
+    def via1(self, x, y):
+        self.box("via", x, y, 0.075, 0.075)
+
+    def via2(self, x, y):
+        self.box("via2", x, y, 0.1, 0.1)
+
+    def via3(self, x, y):
+        self.box("via3", x, y, 0.1, 0.1)
+
+    def poly_contact(self, x, y):
+        self.box("licon", x, y, CONT / 2, CONT / 2)
+        self.box("npc", x, y, CONT / 2 + 0.1, CONT / 2 + 0.1)
+        self.box("li", x, y, CONT / 2, CONT / 2 + 0.08)
+        self.box("mcon", x, y, CONT / 2, CONT / 2)
+
+
+# islands: one diffusion with its fingers
+
+class Island:
+    """Diffusion nets and gate nets alternate in seq; dummies tie their gate
+    to the end diffusion, so they are shorted and off."""
+
+    def __init__(self, seq, width, length, dummies=False):
+        assert len(seq) % 2 == 1
+        self.width = width
+        self.length = length
+        if dummies:
+            seq = [seq[0], None] + list(seq) + [None, seq[-1]]
+        self.diffs = seq[0::2]
+        self.gates = seq[1::2]
+        nets = []
+        for net in self.gates:
+            if net is not None and net not in nets:
+                nets.append(net)
+        assert 1 <= len(nets) <= 2, nets
+        self.top_net = nets[0]
+        self.bottom_net = nets[1] if len(nets) == 2 else None
+        assert not (dummies and self.bottom_net)
+        self.pitch = length + 2 * GATE_CONT
+
+    def span(self):
+        left = -(BAR_REACH + 0.165) if self.bottom_net else -(GATE_CONT + 0.165)
+        columns = (len(self.diffs) - 1) * self.pitch
+        return left, columns + BAR_REACH + 0.165
+
+    def draw(self, canvas, x, y):
+        """Draw with the first diffusion contact at x; return the via points."""
+        width, length = self.width, self.length
+        points = []
+        columns = [x + i * self.pitch for i in range(len(self.diffs))]
+
+        canvas.rect("diff", columns[0] - GATE_CONT, y, columns[-1] + GATE_CONT, y + width)
+
+        count = max(1, int((width - 2 * DIFF_ENC + CONT) / (2 * CONT) + 1e-9))
+        spread = (count - 1) * 2 * CONT
+        first = y + width / 2 - spread / 2
+        for i, (cx, net) in enumerate(zip(columns, self.diffs)):
+            for k in range(count):
+                canvas.box("licon", cx, first + k * 2 * CONT, CONT / 2, CONT / 2)
+            li_bottom = min(first - CONT / 2 - 0.08, y + width / 2 - 0.2)
+            li_top = max(first + spread + CONT / 2 + 0.08, y + width / 2 + 0.2)
+            mcons = max(1, int((li_top - li_bottom - CONT) / 0.36 + 1e-9) + 1)
+            m_first = (li_top + li_bottom) / 2 - (mcons - 1) * 0.18
+            for k in range(mcons):
+                canvas.box("mcon", cx, m_first + k * 0.36, CONT / 2, CONT / 2)
+            dummy_end = (i == 0 and self.gates[0] is None) or \
+                        (i == len(columns) - 1 and self.gates[-1] is None)
+            if dummy_end:
+                li_bottom = y - BAR_MID - CONT / 2 - 0.08
+            canvas.rect("li", cx - CONT / 2, li_bottom, cx + CONT / 2, li_top)
+            points.append((net, cx, m_first - CONT / 2 - 0.06))
+
+        top_gates, bottom_gates = [], []
+        for i, net in enumerate(self.gates):
+            left = columns[i] + GATE_CONT
+            right = left + length
+            if net is None:
+                outer = columns[i] if i == 0 else columns[i + 1]
+                canvas.rect("poly", left, y - BAR_GAP - BAR, right, y + width + ENDCAP)
+                if i == 0:
+                    canvas.rect("poly", outer - 0.165, y - BAR_GAP - BAR, right, y - BAR_GAP)
+                else:
+                    canvas.rect("poly", left, y - BAR_GAP - BAR, outer + 0.165, y - BAR_GAP)
+                canvas.box("licon", outer, y - BAR_MID, CONT / 2, CONT / 2)
+                canvas.box("npc", outer, y - BAR_MID, CONT / 2 + 0.1, CONT / 2 + 0.1)
+            elif net == self.top_net:
+                canvas.rect("poly", left, y - ENDCAP, right, y + width + BAR_GAP + BAR)
+                top_gates.append(left)
+            else:
+                canvas.rect("poly", left, y - BAR_GAP - BAR, right, y + width + ENDCAP)
+                bottom_gates.append(left)
+
+        contact_x = columns[-1] + BAR_REACH
+        canvas.rect("poly", top_gates[0], y + width + BAR_GAP,
+                    contact_x + 0.165, y + width + BAR_GAP + BAR)
+        canvas.poly_contact(contact_x, y + width + BAR_MID)
+        points.append((self.top_net, contact_x, y + width + BAR_MID - CONT / 2 - 0.06))
+        if self.bottom_net:
+            contact_x = columns[0] - BAR_REACH
+            canvas.rect("poly", contact_x - 0.165, y - BAR_GAP - BAR,
+                        bottom_gates[-1] + length, y - BAR_GAP)
+            canvas.poly_contact(contact_x, y - BAR_MID)
+            points.append((self.bottom_net, contact_x, y - BAR_MID - CONT / 2 - 0.06))
+        return points
+
+
+# rows: islands side by side, taps at both ends, met2 tracks above
+
+class Row:
+    def __init__(self, name, kind, islands, supply, lvt=False, well=None):
+        self.name = name
+        self.kind = kind
+        self.islands = islands
+        self.supply = supply
+        self.lvt = lvt
+        self.well = well
+        self.height = max(island.width for island in islands)
+
+    def place(self, canvas, x, y):
+        """Draw the row from x, y; return the via points and the row extent."""
+        points = []
+        implant = "psdm" if self.kind == "p" else "nsdm"
+        tap_implant = "nsdm" if self.kind == "p" else "psdm"
+        tap_height = max(0.6, min(self.height, 2.0))
+
+        cursor = x + 0.41 + 0.125 + IMPLANT_MARGIN
+        first = cursor
+        spans = []
+        for island in self.islands:
+            left, right = island.span()
+            origin = cursor - left
+            points += island.draw(canvas, origin, y)
+            spans.append((origin + left, origin + right))
+            cursor = origin + right + ISLAND_GAP
+        last = cursor - ISLAND_GAP
+
+        canvas.rect(implant, first - IMPLANT_MARGIN, y - 0.125,
+                    last + IMPLANT_MARGIN, y + self.height + 0.125)
+        if self.lvt:
+            canvas.rect("lvtn", first - 0.18, y - 0.18, last + 0.18, y + self.height + 0.18)
+
+        tap_lefts = [first - IMPLANT_MARGIN - 0.125 - 0.41, last + IMPLANT_MARGIN + 0.125]
+        for tap_x in tap_lefts:
+            cx = tap_x + 0.205
+            canvas.rect("tap", tap_x, y, tap_x + 0.41, y + tap_height)
+            canvas.rect(tap_implant, tap_x - 0.125, y - 0.125, tap_x + 0.535, y + tap_height + 0.125)
+            count = max(1, int((tap_height - 0.24 + CONT) / (2 * CONT) + 1e-9))
+            start = y + tap_height / 2 - (count - 1) * CONT
+            for k in range(count):
+                canvas.box("licon", cx, start + k * 2 * CONT, CONT / 2, CONT / 2)
+            li_half = max((count - 1) * CONT + CONT / 2 + 0.08, 0.2)
+            canvas.rect("li", cx - CONT / 2, y + tap_height / 2 - li_half,
+                        cx + CONT / 2, y + tap_height / 2 + li_half)
+            mcons = max(1, int((2 * li_half - CONT) / 0.36 + 1e-9) + 1)
+            m_first = y + tap_height / 2 - (mcons - 1) * 0.18
+            for k in range(mcons):
+                canvas.box("mcon", cx, m_first + k * 0.36, CONT / 2, CONT / 2)
+            points.append((self.supply, cx, m_first - CONT / 2 - 0.06))
+
+        left = tap_lefts[0]
+        right = tap_lefts[1] + 0.41
+        return points, (left, right)
+
+
+def track_nets(points):
+    nets = []
+    for net, _, _ in points:
+        if net not in nets:
+            nets.append(net)
+    return nets
+
+
+# the stage
+
+def mirror_order(pairs_a, pairs_b):
+    """Spread the b pairs symmetrically among the a pairs."""
+    total = pairs_a + pairs_b
+    order = ["a"] * total
+    for k in range(pairs_b):
+        position = (k + 0.5) * total / pairs_b
+        order[int(position) if k < pairs_b / 2 else int(math.ceil(position)) - 1] = "b"
+    return order
+
+
+def stage_rows():
+    def single(name):
+        w, l, nf = SIZES[name]
+        drain, gate, source = TERMINALS[name]
+        seq = [source]
+        for k in range(nf):
+            seq += [gate, drain if k % 2 == 0 else source]
+        return Island(seq, w / nf, l)
+
+    logic_n = Row("logic_n", "n",
+                  [single(name) for name in
+                   ("xpassn", "xpull", "xm3", "xsn", "xdn", "xenn1", "xenn2", "xpdn")],
+                  "vss")
+
+    w, l, nf = SIZES["xmt"]
+    seq = ["vss"]
+    for k in range(nf):
+        seq += ["tg", "tail" if k % 2 == 0 else "vss"]
+    tail = Island(seq, w / nf, l, dummies=True)
+    w, l, nf = SIZES["xm1"]
+    assert SIZES["xm2"] == SIZES["xm1"] and nf % 2 == 0
+    seq = ["mirror"]
+    for k in range(nf // 2):
+        seq += ["prev", "tail", "vref1", "avdd", "vref1", "tail", "prev", "mirror"]
+    pair = Island(seq, w / nf, l)
+    steer = Row("steer", "n", [tail, pair], "vss", lvt=True)
+
+    logic_p = Row("logic_p", "p",
+                  [single(name) for name in ("xsp", "xdp", "xenp1", "xenp2", "xpdp")],
+                  "dvdd", well="dvdd")
+    leaks = Row("leaks", "p",
+                [single(name) for name in ("xpassp", "xleak2", "xleak1a", "xleak1b")],
+                "avdd", well="avdd")
+
+    wd, ld, nfd = SIZES["xmpd"]
+    wo, lo, nfo = SIZES["xmpo"]
+    assert wd / nfd == wo / nfo and ld == lo and nfd % 2 == 0 and nfo % 2 == 0
+    order = mirror_order(nfd // 2, nfo // 2)
+    seq = ["avdd"]
+    for unit in order:
+        seq += ["mirror", "inner" if unit == "a" else "outer", "mirror", "avdd"]
+    mirror = Row("mirror", "p", [Island(seq, wd / nfd, ld, dummies=True)], "avdd",
+                 lvt=True, well="avdd")
+
+    wd, ld, nfd = SIZES["xmcd"]
+    wo, lo, nfo = SIZES["xmco"]
+    assert wd / nfd == wo / nfo and ld == lo
+    groups = []
+    for unit in order:
+        if unit == "a":
+            pair = ["inner", "vbp", "mirror", "vbp", "inner"]
+        else:
+            pair = ["outer", "vbp", "ramp", "vbp", "outer"]
+        if groups and groups[-1][-1] == pair[0]:
+            groups[-1] += pair[1:]
+        else:
+            groups.append(pair)
+    islands = [Island(seq, wd / nfd, ld, dummies=False) for seq in groups]
+    islands[0] = Island(groups[0], wd / nfd, ld, dummies=True)
+    islands[-1] = Island(groups[-1], wd / nfd, ld, dummies=True)
+    if len(groups) == 1:
+        islands = [Island(groups[0], wd / nfd, ld, dummies=True)]
+    cascode = Row("cascode", "p", islands, "avdd", lvt=True, well="avdd")
+
+    return [logic_n, steer, logic_p, leaks, cascode, mirror]
+
+
+def draw_stage(library):
+    cell = library.new_cell("lewsaw_stage")
+    canvas = Canvas(cell)
+    rows = stage_rows()
+
+    # rows and their tracks
+    y = 0.0
+    placed = []
+    for row in rows:
+        points, (left, right) = row.place(canvas, 0.0, y)
+        nets = track_nets(points)
+        base = y + row.height + BAR_GAP + BAR + 0.45
+        tracks = {net: base + k * TRACK_PITCH for k, net in enumerate(nets)}
+        top = base + (len(nets) - 1) * TRACK_PITCH + TRACK / 2
+        placed.append((row, points, tracks, y, left, right))
+        y = top + 1.0
+
+    # ramp capacitor, over the rows' right-hand free space is not assumed
+    w, l, _ = SIZES["xcn"]
+    cap_x = 1.0
+    cap_y = y + 1.4
+    vss_rail = cap_y - 0.7
+    placed_cap = (cap_x, cap_y, w, l, vss_rail)
+    y = cap_y + l + 1.0
+    cell_top = y
+
+    # trunks: every port and every net in more than one row
+    rows_of = {}
+    for row, points, tracks, *_ in placed:
+        for net in tracks:
+            rows_of.setdefault(net, set()).add(row.name)
+    trunk_nets = list(STAGE_PORTS)
+    for net, names in rows_of.items():
+        if len(names) > 1 and net not in trunk_nets:
+            trunk_nets.append(net)
+    row_right = max(right for *_, right in placed)
+    trunk_x0 = max(row_right, cap_x + w + 0.2) + 1.6
+    trunk_x = {net: trunk_x0 + k * TRUNK_PITCH for k, net in enumerate(trunk_nets)}
+
+    low = {}
+    for row, points, tracks, *_ in placed:
+        for net, x, bottom in points:
+            track_y = tracks[net]
+            canvas.rect("met1", x - STRIP / 2, bottom, x + STRIP / 2, track_y + 0.16)
+            canvas.via1(x, track_y)
+        for net, track_y in tracks.items():
+            xs = [x for n, x, _ in points if n == net]
+            start, end = min(xs) - 0.2, max(xs) + 0.2
+            if net in trunk_x:
+                end = trunk_x[net] + 0.2
+                canvas.via2(trunk_x[net], track_y)
+                low[net] = min(low.get(net, track_y), track_y)
+            canvas.rect("met2", start, track_y - TRACK / 2, end, track_y + TRACK / 2)
+
+    # capacitor plates, vss below through via2 and ramp above through met4
+    cap_x, cap_y, w, l, vss_rail = placed_cap
+    canvas.rect("capm", cap_x, cap_y, cap_x + w, cap_y + l)
+    canvas.rect("met3", cap_x - 0.2, vss_rail - 0.3, cap_x + w + 0.2, cap_y + l + 0.2)
+    canvas.rect("met4", cap_x + 0.195, cap_y + 0.195, cap_x + w - 0.195, cap_y + l - 0.195)
+    count_x = int((w - 0.4 - 0.2) / 0.4) + 1
+    count_y = int((l - 0.4 - 0.2) / 0.4) + 1
+    start_x = cap_x + w / 2 - (count_x - 1) * 0.2
+    start_y = cap_y + l / 2 - (count_y - 1) * 0.2
+    for i in range(count_x):
+        for j in range(count_y):
+            canvas.via3(start_x + i * 0.4, start_y + j * 0.4)
+    for i in range(int((w - 0.2) / 0.6)):
+        canvas.via2(cap_x + 0.3 + i * 0.6, vss_rail)
+    canvas.rect("met2", cap_x + 0.05, vss_rail - TRACK / 2, trunk_x["vss"] + 0.2, vss_rail + TRACK / 2)
+    canvas.via2(trunk_x["vss"], vss_rail)
+    ramp_y = cap_y + l / 2
+    canvas.rect("met4", cap_x + w - 0.5, ramp_y - 0.5, trunk_x["ramp"] + 0.3, ramp_y + 0.5)
+    canvas.via3(trunk_x["ramp"], ramp_y)
+    low["vss"] = min(low["vss"], vss_rail)
+
+    # trunks, ports at the top edge
+    high = {}
+    for row, points, tracks, *_ in placed:
+        for net, track_y in tracks.items():
+            if net in trunk_x:
+                high[net] = max(high.get(net, track_y), track_y)
+    for net, x in trunk_x.items():
+        top = cell_top if net in STAGE_PORTS else high[net] + 0.2
+        canvas.rect("met3", x - TRUNK / 2, low[net] - 0.2, x + TRUNK / 2, top)
+        if net in STAGE_PORTS:
+            canvas.label("met3", net, x, cell_top - 0.3)
+
+    # wells, one for each supply
+    for supply in ("avdd", "dvdd"):
+        spans = [(y0, row, left, right) for row, _, _, y0, left, right in placed if row.well == supply]
+        if not spans:
+            continue
+        bottom = min(y0 for y0, *_ in spans) - BAR_GAP - BAR - WELL_ENC
+        top = max(y0 + row.height for y0, row, *_ in spans) + BAR_GAP + BAR + WELL_ENC
+        left = min(left for _, _, left, _ in spans) - WELL_ENC
+        right = max(right for *_, right in spans) + WELL_ENC
+        canvas.rect("nwell", left, bottom, right, top)
+
+    width = trunk_x[trunk_nets[-1]] + 1.0
+    return cell, trunk_x, width, cell_top
+
+
+# the ring: six stages in a row, a strap bundle above them
+
+def draw_ring(library, stage, trunk_x, stage_width, stage_top):
+    cell = library.new_cell("lewsaw_ring")
+    canvas = Canvas(cell)
+    pitch = stage_width
+    for k in range(6):
+        cell.add(gdstk.Reference(stage, (k * pitch, 0)))
+    ring_right = 6 * pitch
+
+    straps = ["vss", "avdd", "dvdd", "vbn", "vbp", "vref1", "sb"]
+    ramps = ["ramp1", "ramp4", "ramp2", "ramp5", "ramp3", "ramp6"]
+    strap_pitch = 1.4
+    y = stage_top + 1.0
+    track_y = {}
+    for net in straps:
+        track_y[net] = y
+        y += strap_pitch
+    shields = []
+    for net in ramps:
+        shields.append(y)
+        y += strap_pitch
+        track_y[net] = y
+        y += strap_pitch
+    shields.append(y)
+    bundle_top = y + 1.0
+
+    left, right = -2.0, ring_right + 1.0
+    for net, ty in track_y.items():
+        canvas.rect("met4", left, ty - 0.4, right, ty + 0.4)
+        canvas.label("met4", net, left + 1.0, ty)
+    for ty in shields:
+        canvas.rect("met4", left, ty - 0.4, right, ty + 0.4)
+    for x in (left + 0.5,):
+        canvas.rect("met3", x - 0.3, track_y["vss"] - 0.4, x + 0.3, shields[-1] + 0.4)
+        for ty in shields + [track_y["vss"]]:
+            canvas.via3(x, ty)
+
+    for k, (prev, sense, ramp, swb, leak2, leak1a, leak1b) in enumerate(RING_STAGES):
+        origin = k * pitch
+        nets = {"prev": prev, "sense": sense, "ramp": ramp, "leak2": leak2,
+                "leak1a": leak1a, "leak1b": leak1b}
+        for port in straps:
+            nets[port] = port
+        for port, net in nets.items():
+            x = origin + trunk_x[port]
+            top = bundle_top - 0.5 if net.startswith("ramp") else track_y[net] + 0.4
+            canvas.rect("met3", x - TRUNK / 2, stage_top - 0.5, x + TRUNK / 2, top)
+            canvas.via3(x, track_y[net])
+        if swb in ("swb2", "swb5"):
+            x = origin + trunk_x["swb"]
+            canvas.rect("met3", x - TRUNK / 2, stage_top - 0.5, x + TRUNK / 2, bundle_top - 0.5)
+            canvas.label("met3", swb, x, bundle_top - 0.8)
+    return cell
+
+
+def main():
+    out = pathlib.Path("build/gds")
+    out.mkdir(parents=True, exist_ok=True)
+
+    library = gdstk.Library("lewsaw", unit=1e-6, precision=1e-9)
+    stage, trunk_x, width, top = draw_stage(library)
+    stage_library = gdstk.Library("lewsaw", unit=1e-6, precision=1e-9)
+    stage_library.add(stage)
+    stage_library.write_gds(out / "lewsaw_stage.gds")
+
+    ring = draw_ring(library, stage, trunk_x, width, top)
+    ring_library = gdstk.Library("lewsaw", unit=1e-6, precision=1e-9)
+    ring_library.add(ring, stage)
+    ring_library.write_gds(out / "lewsaw_ring.gds")
+
+
+if __name__ == "__main__":
+    main()
