@@ -59,6 +59,11 @@ TERMINALS = {
 STAGE_PORTS = ["avdd", "dvdd", "vss", "vbn", "vbp", "vref1", "sb", "prev",
                "sense", "ramp", "swb", "leak2", "leak1a", "leak1b"]
 
+# trunk columns from the left; the ramp nets sit between quiet ones
+PORT_ORDER = ["vss", "prev", "avdd", "sense", "dvdd", "swb", "sb", "leak2",
+              "leak1a", "leak1b", "vbn", "vref1", "vbp", "ramp"]
+INNER_ORDER = ["tg", "en", "pd", "dis", "tail", "mirror", "inner", "outer"]
+
 RING_STAGES = [
     # prev, sense, ramp, swb, leak2, leak1a, leak1b
     ("ramp6", "ramp3", "ramp1", "swb1", "vbp", "vbp", "vbp"),
@@ -90,10 +95,12 @@ BAR_REACH = 0.42       # last diffusion contact to bar contact, centres
 ENDCAP = 0.13
 STRIP = 0.26           # met1 over a contact column, encloses via1
 TRACK = 0.30           # met2 track
-TRACK_PITCH = 0.50
+TRACK_PITCH = 0.60
 TRUNK = 0.40           # met3 trunk
 TRUNK_PITCH = 0.80
 ISLAND_GAP = 0.45
+TRUNK_X0 = 0.6
+RAMP_PITCH = 1.2
 IMPLANT_MARGIN = 0.30
 WELL_ENC = 0.30
 GRID = 0.005
@@ -372,7 +379,7 @@ def stage_rows():
         islands = [Island(groups[0], wd / nfd, ld, dummies=True)]
     cascode = Row("cascode", "p", islands, "avdd", lvt=True, well="avdd")
 
-    return [logic_n, steer, logic_p, leaks, cascode, mirror]
+    return [steer, logic_n, logic_p, leaks, mirror, cascode]
 
 
 def draw_stage(library):
@@ -380,7 +387,7 @@ def draw_stage(library):
     canvas = Canvas(cell)
     rows = stage_rows()
 
-    # rows and their tracks
+    # rows, each with its met2 tracks above it
     y = 0.0
     placed = []
     for row in rows:
@@ -388,33 +395,32 @@ def draw_stage(library):
         nets = track_nets(points)
         base = y + row.height + BAR_GAP + BAR + 0.45
         tracks = {net: base + k * TRACK_PITCH for k, net in enumerate(nets)}
-        top = base + (len(nets) - 1) * TRACK_PITCH + TRACK / 2
         placed.append((row, points, tracks, y, left, right))
-        y = top + 1.0
+        y = base + (len(nets) - 1) * TRACK_PITCH + TRACK / 2 + 1.0
+    rows_top = y - 1.0
 
-    # ramp capacitor, over the rows' right-hand free space is not assumed
-    w, l, _ = SIZES["xcn"]
-    cap_x = 1.0
-    cap_y = y + 1.4
-    vss_rail = cap_y - 0.7
-    placed_cap = (cap_x, cap_y, w, l, vss_rail)
-    y = cap_y + l + 1.0
-    cell_top = y
-
-    # trunks: every port and every net in more than one row
+    # met3 trunks over the rows, ports on the left, inner nets on the right
     rows_of = {}
     for row, points, tracks, *_ in placed:
         for net in tracks:
             rows_of.setdefault(net, set()).add(row.name)
-    trunk_nets = list(STAGE_PORTS)
-    for net, names in rows_of.items():
-        if len(names) > 1 and net not in trunk_nets:
-            trunk_nets.append(net)
+    inner_nets = [net for net, names in rows_of.items()
+                  if len(names) > 1 and net not in STAGE_PORTS]
+    columns = PORT_ORDER + [net for net in INNER_ORDER if net in inner_nets]
+    columns += [net for net in inner_nets if net not in columns]
+    trunk_x = {net: TRUNK_X0 + k * TRUNK_PITCH for k, net in enumerate(columns)}
     row_right = max(right for *_, right in placed)
-    trunk_x0 = max(row_right, cap_x + w + 0.2) + 1.6
-    trunk_x = {net: trunk_x0 + k * TRUNK_PITCH for k, net in enumerate(trunk_nets)}
 
-    low = {}
+    # ramp capacitor right of the port trunks, clear of every other met3 by 1.2 um
+    w, l, _ = SIZES["xcn"]
+    cap_x = max(trunk_x[PORT_ORDER[-1]] + TRUNK / 2 + 1.2 + 0.2 + 0.1,
+                row_right - w - 0.2)
+    vss_rail = rows_top + 1.6
+    cap_y = vss_rail + 0.9
+    cell_top = cap_y + l + 1.2
+    inner_top = vss_rail - 0.3 - 1.3
+
+    low, high = {}, {}
     for row, points, tracks, *_ in placed:
         for net, x, bottom in points:
             track_y = tracks[net]
@@ -424,18 +430,19 @@ def draw_stage(library):
             xs = [x for n, x, _ in points if n == net]
             start, end = min(xs) - 0.2, max(xs) + 0.2
             if net in trunk_x:
-                end = trunk_x[net] + 0.2
+                start = min(start, trunk_x[net] - 0.2)
+                end = max(end, trunk_x[net] + 0.2)
                 canvas.via2(trunk_x[net], track_y)
                 low[net] = min(low.get(net, track_y), track_y)
+                high[net] = max(high.get(net, track_y), track_y)
             canvas.rect("met2", start, track_y - TRACK / 2, end, track_y + TRACK / 2)
 
-    # capacitor plates, vss below through via2 and ramp above through met4
-    cap_x, cap_y, w, l, vss_rail = placed_cap
+    # capacitor plates, vss below through via2 and ramp through met4
     canvas.rect("capm", cap_x, cap_y, cap_x + w, cap_y + l)
     canvas.rect("met3", cap_x - 0.2, vss_rail - 0.3, cap_x + w + 0.2, cap_y + l + 0.2)
     canvas.rect("met4", cap_x + 0.195, cap_y + 0.195, cap_x + w - 0.195, cap_y + l - 0.195)
-    count_x = int((w - 0.4 - 0.2) / 0.4) + 1
-    count_y = int((l - 0.4 - 0.2) / 0.4) + 1
+    count_x = int((w - 0.6) / 0.4) + 1
+    count_y = int((l - 0.6) / 0.4) + 1
     start_x = cap_x + w / 2 - (count_x - 1) * 0.2
     start_y = cap_y + l / 2 - (count_y - 1) * 0.2
     for i in range(count_x):
@@ -443,21 +450,19 @@ def draw_stage(library):
             canvas.via3(start_x + i * 0.4, start_y + j * 0.4)
     for i in range(int((w - 0.2) / 0.6)):
         canvas.via2(cap_x + 0.3 + i * 0.6, vss_rail)
-    canvas.rect("met2", cap_x + 0.05, vss_rail - TRACK / 2, trunk_x["vss"] + 0.2, vss_rail + TRACK / 2)
+    canvas.rect("met2", trunk_x["vss"] - 0.2, vss_rail - TRACK / 2, cap_x + w - 0.05, vss_rail + TRACK / 2)
     canvas.via2(trunk_x["vss"], vss_rail)
     ramp_y = cap_y + l / 2
-    canvas.rect("met4", cap_x + w - 0.5, ramp_y - 0.5, trunk_x["ramp"] + 0.3, ramp_y + 0.5)
+    canvas.rect("met4", trunk_x["ramp"] - 0.3, ramp_y - 0.5, cap_x + 0.7, ramp_y + 0.5)
     canvas.via3(trunk_x["ramp"], ramp_y)
-    low["vss"] = min(low["vss"], vss_rail)
 
-    # trunks, ports at the top edge
-    high = {}
-    for row, points, tracks, *_ in placed:
-        for net, track_y in tracks.items():
-            if net in trunk_x:
-                high[net] = max(high.get(net, track_y), track_y)
+    # trunks, ports up to the top edge
     for net, x in trunk_x.items():
-        top = cell_top if net in STAGE_PORTS else high[net] + 0.2
+        if net in STAGE_PORTS:
+            top = cell_top
+        else:
+            top = high[net] + 0.2
+            assert top < inner_top or x < cap_x - 1.6, net
         canvas.rect("met3", x - TRUNK / 2, low[net] - 0.2, x + TRUNK / 2, top)
         if net in STAGE_PORTS:
             canvas.label("met3", net, x, cell_top - 0.3)
@@ -465,56 +470,55 @@ def draw_stage(library):
     # wells, one for each supply
     for supply in ("avdd", "dvdd"):
         spans = [(y0, row, left, right) for row, _, _, y0, left, right in placed if row.well == supply]
-        if not spans:
-            continue
         bottom = min(y0 for y0, *_ in spans) - BAR_GAP - BAR - WELL_ENC
         top = max(y0 + row.height for y0, row, *_ in spans) + BAR_GAP + BAR + WELL_ENC
         left = min(left for _, _, left, _ in spans) - WELL_ENC
         right = max(right for *_, right in spans) + WELL_ENC
         canvas.rect("nwell", left, bottom, right, top)
 
-    width = trunk_x[trunk_nets[-1]] + 1.0
-    return cell, trunk_x, width, cell_top
+    (x0, _), (x1, _) = cell.bounding_box()
+    pitch = x1 - x0 + 1.4
+    return cell, trunk_x, pitch, cell_top
 
 
-# the ring: six stages in a row, a strap bundle above them
+# the ring: six stages in a row, straps and ramp tracks above them
 
-def draw_ring(library, stage, trunk_x, stage_width, stage_top):
+def draw_ring(library, stage, trunk_x, pitch, stage_top):
     cell = library.new_cell("lewsaw_ring")
     canvas = Canvas(cell)
-    pitch = stage_width
     for k in range(6):
         cell.add(gdstk.Reference(stage, (k * pitch, 0)))
-    ring_right = 6 * pitch
 
     straps = ["vss", "avdd", "dvdd", "vbn", "vbp", "vref1", "sb"]
     ramps = ["ramp1", "ramp4", "ramp2", "ramp5", "ramp3", "ramp6"]
-    strap_pitch = 1.4
-    y = stage_top + 1.0
     track_y = {}
+    y = stage_top + 1.2
     for net in straps:
         track_y[net] = y
-        y += strap_pitch
+        y += 1.6
     shields = []
     for net in ramps:
         shields.append(y)
-        y += strap_pitch
-        track_y[net] = y
-        y += strap_pitch
+        track_y[net] = y + RAMP_PITCH
+        y += 2 * RAMP_PITCH
     shields.append(y)
-    bundle_top = y + 1.0
+    bundle_top = y + 0.8
 
-    left, right = -2.0, ring_right + 1.0
+    # straps and shields 0.8 wide, ramps 0.4 wide, every one the ring's full length
+    left, right = -2.0, 6 * pitch
     for net, ty in track_y.items():
-        canvas.rect("met4", left, ty - 0.4, right, ty + 0.4)
-        canvas.label("met4", net, left + 1.0, ty)
+        half = 0.2 if net.startswith("ramp") else 0.4
+        canvas.rect("met4", left, ty - half, right, ty + half)
+        canvas.label("met4", net, left + 0.6, ty, half=min(half, 0.15))
     for ty in shields:
         canvas.rect("met4", left, ty - 0.4, right, ty + 0.4)
-    for x in (left + 0.5,):
-        canvas.rect("met3", x - 0.3, track_y["vss"] - 0.4, x + 0.3, shields[-1] + 0.4)
-        for ty in shields + [track_y["vss"]]:
-            canvas.via3(x, ty)
+    x = left + 0.6
+    canvas.rect("met3", x - 0.3, track_y["vss"] - 0.4, x + 0.3, shields[-1] + 0.4)
+    for ty in shields + [track_y["vss"]]:
+        canvas.via3(x, ty)
 
+    # every ramp tap runs to the top of the bundle, so all three taps of
+    # every ramp have the same length whichever track it takes
     for k, (prev, sense, ramp, swb, leak2, leak1a, leak1b) in enumerate(RING_STAGES):
         origin = k * pitch
         nets = {"prev": prev, "sense": sense, "ramp": ramp, "leak2": leak2,
@@ -523,13 +527,13 @@ def draw_ring(library, stage, trunk_x, stage_width, stage_top):
             nets[port] = port
         for port, net in nets.items():
             x = origin + trunk_x[port]
-            top = bundle_top - 0.5 if net.startswith("ramp") else track_y[net] + 0.4
+            top = bundle_top if net.startswith("ramp") else track_y[net] + 0.4
             canvas.rect("met3", x - TRUNK / 2, stage_top - 0.5, x + TRUNK / 2, top)
             canvas.via3(x, track_y[net])
         if swb in ("swb2", "swb5"):
             x = origin + trunk_x["swb"]
-            canvas.rect("met3", x - TRUNK / 2, stage_top - 0.5, x + TRUNK / 2, bundle_top - 0.5)
-            canvas.label("met3", swb, x, bundle_top - 0.8)
+            canvas.rect("met3", x - TRUNK / 2, stage_top - 0.5, x + TRUNK / 2, bundle_top)
+            canvas.label("met3", swb, x, bundle_top - 0.3)
     return cell
 
 
@@ -538,12 +542,12 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
 
     library = gdstk.Library("lewsaw", unit=1e-6, precision=1e-9)
-    stage, trunk_x, width, top = draw_stage(library)
+    stage, trunk_x, pitch, top = draw_stage(library)
     stage_library = gdstk.Library("lewsaw", unit=1e-6, precision=1e-9)
     stage_library.add(stage)
     stage_library.write_gds(out / "lewsaw_stage.gds")
 
-    ring = draw_ring(library, stage, trunk_x, width, top)
+    ring = draw_ring(library, stage, trunk_x, pitch, top)
     ring_library = gdstk.Library("lewsaw", unit=1e-6, precision=1e-9)
     ring_library.add(ring, stage)
     ring_library.write_gds(out / "lewsaw_ring.gds")
