@@ -100,7 +100,7 @@ TRUNK = 0.40           # met3 trunk
 TRUNK_PITCH = 0.80
 ISLAND_GAP = 0.45
 TRUNK_X0 = 0.6
-RAMP_PITCH = 1.2
+RAMP_PITCH = 2.0
 IMPLANT_MARGIN = 0.30
 WELL_ENC = 0.30
 GRID = 0.005
@@ -153,8 +153,9 @@ class Island:
     """Diffusion nets and gate nets alternate in seq; dummies tie their gate
     to the end diffusion, so they are shorted and off."""
 
-    def __init__(self, seq, width, length, dummies=False):
+    def __init__(self, seq, width, length, dummies=False, lvt=False):
         assert len(seq) % 2 == 1
+        self.lvt = lvt
         self.width = width
         self.length = length
         if dummies:
@@ -245,8 +246,10 @@ class Row:
         self.kind = kind
         self.islands = islands
         self.supply = supply
-        self.lvt = lvt
         self.well = well
+        if lvt:
+            for island in islands:
+                island.lvt = True
         self.height = max(island.width for island in islands)
 
     def place(self, canvas, x, y):
@@ -269,8 +272,14 @@ class Row:
 
         canvas.rect(implant, first - IMPLANT_MARGIN, y - 0.125,
                     last + IMPLANT_MARGIN, y + self.height + 0.125)
-        if self.lvt:
-            canvas.rect("lvtn", first - 0.18, y - 0.18, last + 0.18, y + self.height + 0.18)
+        # one lvtn shape over each run of low-threshold islands
+        run = None
+        for island, span in zip(self.islands + [None], spans + [None]):
+            if island is not None and island.lvt:
+                run = (run[0] if run else span[0], span[1])
+            elif run:
+                canvas.rect("lvtn", run[0] - 0.18, y - 0.18, run[1] + 0.18, y + self.height + 0.18)
+                run = None
 
         tap_lefts = [first - IMPLANT_MARGIN - 0.125 - 0.41, last + IMPLANT_MARGIN + 0.125]
         for tap_x in tap_lefts:
@@ -326,21 +335,23 @@ def stage_rows():
 
     logic_n = Row("logic_n", "n",
                   [single(name) for name in
-                   ("xpassn", "xpull", "xm3", "xsn", "xdn", "xenn1", "xenn2", "xpdn")],
+                   ("xpassn", "xpull", "xdn", "xenn1", "xenn2", "xpdn")],
                   "vss")
 
     w, l, nf = SIZES["xmt"]
     seq = ["vss"]
     for k in range(nf):
         seq += ["tg", "tail" if k % 2 == 0 else "vss"]
-    tail = Island(seq, w / nf, l, dummies=True)
+    tail = Row("tail", "n", [Island(seq, w / nf, l, dummies=True)], "vss", lvt=True)
+
+    # the pair sits with the ramp's other loads, near the ports
     w, l, nf = SIZES["xm1"]
     assert SIZES["xm2"] == SIZES["xm1"] and nf % 2 == 0
     seq = ["mirror"]
     for k in range(nf // 2):
         seq += ["prev", "tail", "vref1", "avdd", "vref1", "tail", "prev", "mirror"]
-    pair = Island(seq, w / nf, l)
-    steer = Row("steer", "n", [tail, pair], "vss", lvt=True)
+    pair = Island(seq, w / nf, l, lvt=True)
+    steer = Row("steer", "n", [pair, single("xm3"), single("xsn")], "vss")
 
     logic_p = Row("logic_p", "p",
                   [single(name) for name in ("xsp", "xdp", "xenp1", "xenp2", "xpdp")],
@@ -379,7 +390,7 @@ def stage_rows():
         islands = [Island(groups[0], wd / nfd, ld, dummies=True)]
     cascode = Row("cascode", "p", islands, "avdd", lvt=True, well="avdd")
 
-    return [steer, logic_n, logic_p, leaks, mirror, cascode]
+    return [tail, logic_n, mirror, logic_p, steer, leaks, cascode]
 
 
 def draw_stage(library):
@@ -467,13 +478,21 @@ def draw_stage(library):
         if net in STAGE_PORTS:
             canvas.label("met3", net, x, cell_top - 0.3)
 
-    # wells, one for each supply
-    for supply in ("avdd", "dvdd"):
-        spans = [(y0, row, left, right) for row, _, _, y0, left, right in placed if row.well == supply]
-        bottom = min(y0 for y0, *_ in spans) - BAR_GAP - BAR - WELL_ENC
-        top = max(y0 + row.height for y0, row, *_ in spans) + BAR_GAP + BAR + WELL_ENC
-        left = min(left for _, _, left, _ in spans) - WELL_ENC
-        right = max(right for *_, right in spans) + WELL_ENC
+    # wells, one over each run of rows on the same supply
+    groups = []
+    for row, _, _, y0, left, right in placed:
+        if row.well and groups and groups[-1][0] == row.well and groups[-1][-1] is row_before:
+            groups[-1][1].append((row, y0, left, right))
+        elif row.well:
+            groups.append([row.well, [(row, y0, left, right)], None])
+        if row.well:
+            groups[-1][-1] = row
+        row_before = row
+    for _, members, _ in groups:
+        bottom = members[0][1] - BAR_GAP - BAR - WELL_ENC
+        top = members[-1][1] + members[-1][0].height + BAR_GAP + BAR + WELL_ENC
+        left = min(m[2] for m in members) - WELL_ENC
+        right = max(m[3] for m in members) + WELL_ENC
         canvas.rect("nwell", left, bottom, right, top)
 
     (x0, _), (x1, _) = cell.bounding_box()
@@ -511,7 +530,7 @@ def draw_ring(library, stage, trunk_x, pitch, stage_top):
         canvas.rect("met4", left, ty - half, right, ty + half)
         canvas.label("met4", net, left + 0.6, ty, half=min(half, 0.15))
     for ty in shields:
-        canvas.rect("met4", left, ty - 0.4, right, ty + 0.4)
+        canvas.rect("met4", left, ty - 0.2, right, ty + 0.2)
     x = left + 0.6
     canvas.rect("met3", x - 0.3, track_y["vss"] - 0.4, x + 0.3, shields[-1] + 0.4)
     for ty in shields + [track_y["vss"]]:
