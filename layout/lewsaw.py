@@ -60,8 +60,9 @@ STAGE_PORTS = ["avdd", "dvdd", "vss", "vbn", "vbp", "vref1", "sb", "prev",
                "sense", "ramp", "swb", "leak2", "leak1a", "leak1b"]
 
 # trunk columns from the left; the ramp nets sit between quiet ones
-PORT_ORDER = ["vss", "prev", "avdd", "sense", "dvdd", "swb", "sb", "leak2",
+PORT_ORDER = ["vss", "sense", "avdd", "prev", "dvdd", "swb", "sb", "leak2",
               "leak1a", "leak1b", "vbn", "vref1", "vbp", "ramp"]
+BOTTOM_PORTS = ["sense", "prev", "ramp"]
 INNER_ORDER = ["tg", "en", "pd", "dis", "tail", "mirror", "inner", "outer"]
 
 RING_STAGES = [
@@ -100,7 +101,7 @@ TRUNK = 0.40           # met3 trunk
 TRUNK_PITCH = 0.80
 ISLAND_GAP = 0.45
 TRUNK_X0 = 0.6
-RAMP_PITCH = 2.0
+RAMP_PITCH = 1.4
 IMPLANT_MARGIN = 0.30
 WELL_ENC = 0.30
 GRID = 0.005
@@ -390,7 +391,7 @@ def stage_rows():
         islands = [Island(groups[0], wd / nfd, ld, dummies=True)]
     cascode = Row("cascode", "p", islands, "avdd", lvt=True, well="avdd")
 
-    return [tail, logic_n, mirror, logic_p, steer, leaks, cascode]
+    return [steer, cascode, leaks, logic_p, mirror, logic_n, tail]
 
 
 def draw_stage(library):
@@ -398,8 +399,14 @@ def draw_stage(library):
     canvas = Canvas(cell)
     rows = stage_rows()
 
+    # ramp capacitor at the bottom edge, vss plate below, ramp plate on met4
+    w, l, _ = SIZES["xcn"]
+    vss_rail = 0.6
+    cap_y = vss_rail + 0.9
+    rows_bottom = cap_y + l + 0.2 + 1.8
+
     # rows, each with its met2 tracks above it
-    y = 0.0
+    y = rows_bottom
     placed = []
     for row in rows:
         points, (left, right) = row.place(canvas, 0.0, y)
@@ -408,7 +415,7 @@ def draw_stage(library):
         tracks = {net: base + k * TRACK_PITCH for k, net in enumerate(nets)}
         placed.append((row, points, tracks, y, left, right))
         y = base + (len(nets) - 1) * TRACK_PITCH + TRACK / 2 + 1.0
-    rows_top = y - 1.0
+    cell_top = y
 
     # met3 trunks over the rows, ports on the left, inner nets on the right
     rows_of = {}
@@ -422,33 +429,8 @@ def draw_stage(library):
     trunk_x = {net: TRUNK_X0 + k * TRUNK_PITCH for k, net in enumerate(columns)}
     row_right = max(right for *_, right in placed)
 
-    # ramp capacitor right of the port trunks, clear of every other met3 by 1.2 um
-    w, l, _ = SIZES["xcn"]
-    cap_x = max(trunk_x[PORT_ORDER[-1]] + TRUNK / 2 + 1.2 + 0.2 + 0.1,
-                row_right - w - 0.2)
-    vss_rail = rows_top + 1.6
-    cap_y = vss_rail + 0.9
-    cell_top = cap_y + l + 1.2
-    inner_top = vss_rail - 0.3 - 1.3
-
-    low, high = {}, {}
-    for row, points, tracks, *_ in placed:
-        for net, x, bottom in points:
-            track_y = tracks[net]
-            canvas.rect("met1", x - STRIP / 2, bottom, x + STRIP / 2, track_y + 0.16)
-            canvas.via1(x, track_y)
-        for net, track_y in tracks.items():
-            xs = [x for n, x, _ in points if n == net]
-            start, end = min(xs) - 0.2, max(xs) + 0.2
-            if net in trunk_x:
-                start = min(start, trunk_x[net] - 0.2)
-                end = max(end, trunk_x[net] + 0.2)
-                canvas.via2(trunk_x[net], track_y)
-                low[net] = min(low.get(net, track_y), track_y)
-                high[net] = max(high.get(net, track_y), track_y)
-            canvas.rect("met2", start, track_y - TRACK / 2, end, track_y + TRACK / 2)
-
-    # capacitor plates, vss below through via2 and ramp through met4
+    # the capacitor keeps 1.2 um from every other met3
+    cap_x = max(trunk_x["ramp"] + TRUNK / 2 + 1.2 + 0.2 + 0.1, row_right - w - 0.2)
     canvas.rect("capm", cap_x, cap_y, cap_x + w, cap_y + l)
     canvas.rect("met3", cap_x - 0.2, vss_rail - 0.3, cap_x + w + 0.2, cap_y + l + 0.2)
     canvas.rect("met4", cap_x + 0.195, cap_y + 0.195, cap_x + w - 0.195, cap_y + l - 0.195)
@@ -467,16 +449,33 @@ def draw_stage(library):
     canvas.rect("met4", trunk_x["ramp"] - 0.3, ramp_y - 0.5, cap_x + 0.7, ramp_y + 0.5)
     canvas.via3(trunk_x["ramp"], ramp_y)
 
-    # trunks, ports up to the top edge
+    low, high = {"vss": vss_rail}, {}
+    for row, points, tracks, *_ in placed:
+        for net, x, bottom in points:
+            track_y = tracks[net]
+            canvas.rect("met1", x - STRIP / 2, bottom, x + STRIP / 2, track_y + 0.16)
+            canvas.via1(x, track_y)
+        for net, track_y in tracks.items():
+            xs = [x for n, x, _ in points if n == net]
+            start, end = min(xs) - 0.2, max(xs) + 0.2
+            if net in trunk_x:
+                start = min(start, trunk_x[net] - 0.2)
+                end = max(end, trunk_x[net] + 0.2)
+                canvas.via2(trunk_x[net], track_y)
+                low[net] = min(low.get(net, track_y), track_y)
+                high[net] = max(high.get(net, track_y), track_y)
+            canvas.rect("met2", start, track_y - TRACK / 2, end, track_y + TRACK / 2)
+
+    # trunks; ramp ports end at the bottom edge, the others at the top edge
     for net, x in trunk_x.items():
-        if net in STAGE_PORTS:
+        bottom, top = low[net] - 0.2, high[net] + 0.2
+        if net in BOTTOM_PORTS:
+            bottom = 0.0
+            canvas.label("met3", net, x, 0.3)
+        elif net in STAGE_PORTS:
             top = cell_top
-        else:
-            top = high[net] + 0.2
-            assert top < inner_top or x < cap_x - 1.6, net
-        canvas.rect("met3", x - TRUNK / 2, low[net] - 0.2, x + TRUNK / 2, top)
-        if net in STAGE_PORTS:
             canvas.label("met3", net, x, cell_top - 0.3)
+        canvas.rect("met3", x - TRUNK / 2, bottom, x + TRUNK / 2, top)
 
     # wells, one over each run of rows on the same supply
     groups = []
@@ -500,59 +499,65 @@ def draw_stage(library):
     return cell, trunk_x, pitch, cell_top
 
 
-# the ring: six stages in a row, straps and ramp tracks above them
+# the ring: six stages in a row, ramp tracks below them and straps above
 
 def draw_ring(library, stage, trunk_x, pitch, stage_top):
     cell = library.new_cell("lewsaw_ring")
     canvas = Canvas(cell)
     for k in range(6):
         cell.add(gdstk.Reference(stage, (k * pitch, 0)))
+    left, right = -2.0, 6 * pitch
 
-    straps = ["vss", "avdd", "dvdd", "vbn", "vbp", "vref1", "sb"]
+    # ramps 0.4 wide between vss shields, all the ring's full length
     ramps = ["ramp1", "ramp4", "ramp2", "ramp5", "ramp3", "ramp6"]
     track_y = {}
+    y = -1.2
+    shields = []
+    for net in ramps:
+        shields.append(y)
+        track_y[net] = y - RAMP_PITCH
+        y -= 2 * RAMP_PITCH
+    shields.append(y)
+    ramps_bottom = y - 0.2
+    for ty in shields:
+        canvas.rect("met4", left, ty - 0.2, right, ty + 0.2)
+
+    # straps 0.8 wide above the stages
+    straps = ["vss", "avdd", "dvdd", "vbn", "vbp", "vref1", "sb"]
     y = stage_top + 1.2
     for net in straps:
         track_y[net] = y
         y += 1.6
-    shields = []
-    for net in ramps:
-        shields.append(y)
-        track_y[net] = y + RAMP_PITCH
-        y += 2 * RAMP_PITCH
-    shields.append(y)
-    bundle_top = y + 0.8
+    straps_top = y - 0.8
 
-    # straps and shields 0.8 wide, ramps 0.4 wide, every one the ring's full length
-    left, right = -2.0, 6 * pitch
     for net, ty in track_y.items():
         half = 0.2 if net.startswith("ramp") else 0.4
         canvas.rect("met4", left, ty - half, right, ty + half)
         canvas.label("met4", net, left + 0.6, ty, half=min(half, 0.15))
-    for ty in shields:
-        canvas.rect("met4", left, ty - 0.2, right, ty + 0.2)
     x = left + 0.6
-    canvas.rect("met3", x - 0.3, track_y["vss"] - 0.4, x + 0.3, shields[-1] + 0.4)
+    canvas.rect("met3", x - 0.3, shields[-1] - 0.4, x + 0.3, track_y["vss"] + 0.4)
     for ty in shields + [track_y["vss"]]:
         canvas.via3(x, ty)
 
-    # every ramp tap runs to the top of the bundle, so all three taps of
-    # every ramp have the same length whichever track it takes
+    # every ramp tap runs to the bottom of the ramp tracks, so all three taps
+    # of every ramp have the same length whichever track it takes
     for k, (prev, sense, ramp, swb, leak2, leak1a, leak1b) in enumerate(RING_STAGES):
         origin = k * pitch
-        nets = {"prev": prev, "sense": sense, "ramp": ramp, "leak2": leak2,
-                "leak1a": leak1a, "leak1b": leak1b}
+        for port, net in (("prev", prev), ("sense", sense), ("ramp", ramp)):
+            x = origin + trunk_x[port]
+            canvas.rect("met3", x - TRUNK / 2, ramps_bottom, x + TRUNK / 2, 0.5)
+            canvas.via3(x, track_y[net])
+        nets = {"leak2": leak2, "leak1a": leak1a, "leak1b": leak1b}
         for port in straps:
             nets[port] = port
         for port, net in nets.items():
             x = origin + trunk_x[port]
-            top = bundle_top if net.startswith("ramp") else track_y[net] + 0.4
-            canvas.rect("met3", x - TRUNK / 2, stage_top - 0.5, x + TRUNK / 2, top)
+            canvas.rect("met3", x - TRUNK / 2, stage_top - 0.5, x + TRUNK / 2, track_y[net] + 0.4)
             canvas.via3(x, track_y[net])
         if swb in ("swb2", "swb5"):
             x = origin + trunk_x["swb"]
-            canvas.rect("met3", x - TRUNK / 2, stage_top - 0.5, x + TRUNK / 2, bundle_top)
-            canvas.label("met3", swb, x, bundle_top - 0.3)
+            canvas.rect("met3", x - TRUNK / 2, stage_top - 0.5, x + TRUNK / 2, straps_top)
+            canvas.label("met3", swb, x, straps_top - 0.3)
     return cell
 
 
