@@ -352,15 +352,11 @@ def stage_rows():
     for k in range(nf // 2):
         seq += ["prev", "tail", "vref1", "avdd", "vref1", "tail", "prev", "mirror"]
     pair = Island(seq, w / nf, l, lvt=True)
-    steer = Row("steer", "n", [pair, single("xm3"), single("xsn")], "vss")
+    steer = Row("steer", "n", [single("xsn"), pair, single("xm3")], "vss")
 
     logic_p = Row("logic_p", "p",
                   [single(name) for name in ("xsp", "xdp", "xenp1", "xenp2", "xpdp")],
                   "dvdd", well="dvdd")
-    leaks = Row("leaks", "p",
-                [single(name) for name in ("xpassp", "xleak2", "xleak1a", "xleak1b")],
-                "avdd", well="avdd")
-
     wd, ld, nfd = SIZES["xmpd"]
     wo, lo, nfo = SIZES["xmpo"]
     assert wd / nfd == wo / nfo and ld == lo and nfd % 2 == 0 and nfo % 2 == 0
@@ -368,14 +364,18 @@ def stage_rows():
     seq = ["avdd"]
     for unit in order:
         seq += ["mirror", "inner" if unit == "a" else "outer", "mirror", "avdd"]
-    mirror = Row("mirror", "p", [Island(seq, wd / nfd, ld, dummies=True)], "avdd",
-                 lvt=True, well="avdd")
+    mirror = Row("mirror", "p", [single("xpassp"), Island(seq, wd / nfd, ld, dummies=True, lvt=True)],
+                 "avdd", well="avdd")
 
     wd, ld, nfd = SIZES["xmcd"]
     wo, lo, nfo = SIZES["xmco"]
     assert wd / nfd == wo / nfo and ld == lo
+    # output cascodes grouped in the middle keeps the ramp's drains together
+    # and the row common-centroid
+    pairs_a, pairs_b = nfd // 2, nfo // 2
+    centre = ["a"] * (pairs_a // 2) + ["b"] * pairs_b + ["a"] * (pairs_a - pairs_a // 2)
     groups = []
-    for unit in order:
+    for unit in centre:
         if unit == "a":
             pair = ["inner", "vbp", "mirror", "vbp", "inner"]
         else:
@@ -384,14 +384,14 @@ def stage_rows():
             groups[-1] += pair[1:]
         else:
             groups.append(pair)
-    islands = [Island(seq, wd / nfd, ld, dummies=False) for seq in groups]
-    islands[0] = Island(groups[0], wd / nfd, ld, dummies=True)
-    islands[-1] = Island(groups[-1], wd / nfd, ld, dummies=True)
-    if len(groups) == 1:
-        islands = [Island(groups[0], wd / nfd, ld, dummies=True)]
-    cascode = Row("cascode", "p", islands, "avdd", lvt=True, well="avdd")
+    islands = [Island(seq, wd / nfd, ld, dummies=k in (0, len(groups) - 1), lvt=True)
+               for k, seq in enumerate(groups)]
+    cascode = Row("cascode", "p", islands, "avdd", well="avdd")
+    leaks = Row("leaks", "p", [single(name) for name in ("xleak2", "xleak1a", "xleak1b")],
+                "avdd", well="avdd")
 
-    return [steer, cascode, leaks, logic_p, mirror, logic_n, tail]
+    # rows from the bottom edge: the ramp's loads first
+    return [cascode, leaks, steer, logic_p, mirror, logic_n, tail]
 
 
 def draw_stage(library):
