@@ -102,6 +102,7 @@ TRUNK_PITCH = 0.80
 ISLAND_GAP = 0.45
 TRUNK_X0 = 0.6
 RAMP_PITCH = 1.4
+CHANNEL_MARGIN = 1.2
 IMPLANT_MARGIN = 0.30
 WELL_ENC = 0.30
 GRID = 0.005
@@ -499,65 +500,97 @@ def draw_stage(library):
     return cell, trunk_x, pitch, cell_top
 
 
-# the ring: six stages in a row, ramp tracks below them and straps above
+# the ring: stages 1 to 3 left to right over stages 6 to 4, the lower row
+# turned half a turn, so every ramp port faces the channel between the rows
 
 def draw_ring(library, stage, trunk_x, pitch, stage_top):
     cell = library.new_cell("lewsaw_ring")
     canvas = Canvas(cell)
-    for k in range(6):
-        cell.add(gdstk.Reference(stage, (k * pitch, 0)))
-    left, right = -2.0, 6 * pitch
+    (x0, _), (x1, _) = stage.bounding_box()
 
-    # ramps 0.4 wide between vss shields, all the ring's full length
+    # ramps 0.4 wide between vss shields, all three columns long
     ramps = ["ramp1", "ramp4", "ramp2", "ramp5", "ramp3", "ramp6"]
     track_y = {}
-    y = -1.2
+    y = CHANNEL_MARGIN
     shields = []
     for net in ramps:
         shields.append(y)
-        track_y[net] = y - RAMP_PITCH
-        y -= 2 * RAMP_PITCH
+        track_y[net] = y + RAMP_PITCH
+        y += 2 * RAMP_PITCH
     shields.append(y)
-    ramps_bottom = y - 0.2
+    channel = y + CHANNEL_MARGIN
+
+    placements = []
+    for k in range(6):
+        if k < 3:
+            origin = (k * pitch, channel)
+            placements.append((k, origin, 1))
+            cell.add(gdstk.Reference(stage, origin))
+        else:
+            column = 5 - k
+            origin = (column * pitch + x0 + x1, 0.0)
+            placements.append((k, origin, -1))
+            cell.add(gdstk.Reference(stage, origin, rotation=math.pi))
+
+    left, right = -1.0, 3 * pitch - 0.4
     for ty in shields:
         canvas.rect("met4", left, ty - 0.2, right, ty + 0.2)
+    for net in ramps:
+        ty = track_y[net]
+        canvas.rect("met4", left, ty - 0.2, right, ty + 0.2)
+        canvas.label("met4", net, left + 0.4, ty, half=0.15)
 
-    # straps 0.8 wide above the stages
+    # straps 0.8 wide above and below the rows, joined at the left end
     straps = ["vss", "avdd", "dvdd", "vbn", "vbp", "vref1", "sb"]
-    y = stage_top + 1.2
-    for net in straps:
-        track_y[net] = y
-        y += 1.6
-    straps_top = y - 0.8
-
-    for net, ty in track_y.items():
-        half = 0.2 if net.startswith("ramp") else 0.4
-        canvas.rect("met4", left, ty - half, right, ty + half)
-        canvas.label("met4", net, left + 0.6, ty, half=min(half, 0.15))
-    x = left + 0.6
-    canvas.rect("met3", x - 0.3, shields[-1] - 0.4, x + 0.3, track_y["vss"] + 0.4)
-    for ty in shields + [track_y["vss"]]:
+    upper, lower = {}, {}
+    for k, net in enumerate(straps):
+        upper[net] = channel + stage_top + 1.2 + 1.6 * k
+        lower[net] = -stage_top - 1.2 - 1.6 * k
+    outer_top = upper[straps[-1]] + 0.4
+    outer_bottom = lower[straps[-1]] - 0.4
+    strap_left = left - 1.2 - 1.0 * len(straps)
+    for k, net in enumerate(straps):
+        x = left - 1.2 - 1.0 * k
+        for ty in (upper[net], lower[net]):
+            canvas.rect("met4", min(strap_left, x - 0.4), ty - 0.4, right, ty + 0.4)
+            canvas.via3(x, ty)
+        canvas.rect("met3", x - 0.3, lower[net] - 0.4, x + 0.3, upper[net] + 0.4)
+        canvas.label("met4", net, right - 0.6, upper[net])
+    x = left - 1.2
+    for ty in shields:
+        canvas.rect("met4", x - 0.4, ty - 0.2, left, ty + 0.2)
         canvas.via3(x, ty)
 
-    # every ramp tap runs to the bottom of the ramp tracks, so all three taps
-    # of every ramp have the same length whichever track it takes
-    for k, (prev, sense, ramp, swb, leak2, leak1a, leak1b) in enumerate(RING_STAGES):
-        origin = k * pitch
+    # every ramp tap crosses the whole channel, so all three taps of every
+    # ramp have the same length whichever track it takes
+    for k, origin, turn in placements:
+        prev, sense, ramp, swb, leak2, leak1a, leak1b = RING_STAGES[k]
+
+        def column(port):
+            return origin[0] + turn * trunk_x[port]
+
         for port, net in (("prev", prev), ("sense", sense), ("ramp", ramp)):
-            x = origin + trunk_x[port]
-            canvas.rect("met3", x - TRUNK / 2, ramps_bottom, x + TRUNK / 2, 0.5)
+            x = column(port)
+            if turn == 1:
+                canvas.rect("met3", x - TRUNK / 2, shields[0] - 0.2, x + TRUNK / 2, channel + 0.5)
+            else:
+                canvas.rect("met3", x - TRUNK / 2, -0.5, x + TRUNK / 2, shields[-1] + 0.2)
             canvas.via3(x, track_y[net])
         nets = {"leak2": leak2, "leak1a": leak1a, "leak1b": leak1b}
         for port in straps:
             nets[port] = port
+        straps_here = upper if turn == 1 else lower
+        edge = origin[1] + turn * stage_top
         for port, net in nets.items():
-            x = origin + trunk_x[port]
-            canvas.rect("met3", x - TRUNK / 2, stage_top - 0.5, x + TRUNK / 2, track_y[net] + 0.4)
-            canvas.via3(x, track_y[net])
+            x = column(port)
+            end = straps_here[net] + turn * 0.4
+            canvas.rect("met3", x - TRUNK / 2, edge - turn * 0.5, x + TRUNK / 2, end)
+            canvas.via3(x, straps_here[net])
         if swb in ("swb2", "swb5"):
-            x = origin + trunk_x["swb"]
-            canvas.rect("met3", x - TRUNK / 2, stage_top - 0.5, x + TRUNK / 2, straps_top)
-            canvas.label("met3", swb, x, straps_top - 0.3)
+            x = column("swb")
+            end = outer_top if turn == 1 else outer_bottom
+            canvas.rect("met3", x - TRUNK / 2, edge - turn * 0.5, x + TRUNK / 2, end)
+            canvas.label("met3", swb, x, end - turn * 0.3)
     return cell
 
 
