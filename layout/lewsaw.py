@@ -392,7 +392,7 @@ def stage_rows():
                 "avdd", well="avdd")
 
     # rows from the bottom edge: the ramp's loads first
-    return [cascode, leaks, steer, logic_p, mirror, logic_n, tail]
+    return [steer, logic_p, cascode, leaks, mirror, logic_n, tail]
 
 
 def draw_stage(library):
@@ -434,19 +434,19 @@ def draw_stage(library):
     cap_x = max(trunk_x["ramp"] + TRUNK / 2 + 1.2 + 0.2 + 0.1, row_right - w - 0.2)
     canvas.rect("capm", cap_x, cap_y, cap_x + w, cap_y + l)
     canvas.rect("met3", cap_x - 0.2, vss_rail - 0.3, cap_x + w + 0.2, cap_y + l + 0.2)
-    canvas.rect("met4", cap_x + 0.195, cap_y + 0.195, cap_x + w - 0.195, cap_y + l - 0.195)
+    # the top plate is reached through one band of via3 only, because met4
+    # over the whole plate adds met4 to met3 coupling on the ramp
+    ramp_y = cap_y + l / 2
     count_x = int((w - 0.6) / 0.4) + 1
-    count_y = int((l - 0.6) / 0.4) + 1
     start_x = cap_x + w / 2 - (count_x - 1) * 0.2
-    start_y = cap_y + l / 2 - (count_y - 1) * 0.2
+    canvas.rect("met4", cap_x + 0.2, ramp_y - 0.6, cap_x + w - 0.2, ramp_y + 0.6)
     for i in range(count_x):
-        for j in range(count_y):
-            canvas.via3(start_x + i * 0.4, start_y + j * 0.4)
+        for j in (-1, 0, 1):
+            canvas.via3(start_x + i * 0.4, ramp_y + j * 0.4)
     for i in range(int((w - 0.2) / 0.6)):
         canvas.via2(cap_x + 0.3 + i * 0.6, vss_rail)
     canvas.rect("met2", trunk_x["vss"] - 0.2, vss_rail - TRACK / 2, cap_x + w - 0.05, vss_rail + TRACK / 2)
     canvas.via2(trunk_x["vss"], vss_rail)
-    ramp_y = cap_y + l / 2
     canvas.rect("met4", trunk_x["ramp"] - 0.3, ramp_y - 0.5, cap_x + 0.7, ramp_y + 0.5)
     canvas.via3(trunk_x["ramp"], ramp_y)
 
