@@ -60,7 +60,7 @@ STAGE_PORTS = ["avdd", "dvdd", "vss", "vbn", "vbp", "vref1", "sb", "prev",
                "sense", "ramp", "swb", "leak2", "leak1a", "leak1b"]
 
 # trunk columns from the left; the ramp nets sit between quiet ones
-PORT_ORDER = ["vss", "sense", "avdd", "prev", "dvdd", "swb", "sb", "leak2",
+PORT_ORDER = ["vss", "sense", "avdd", "dvdd", "swb", "sb", "leak2", "prev",
               "leak1a", "leak1b", "vbn", "vref1", "vbp", "ramp"]
 BOTTOM_PORTS = ["sense", "prev", "ramp"]
 INNER_ORDER = ["tg", "en", "pd", "dis", "tail", "mirror", "inner", "outer"]
