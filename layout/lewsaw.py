@@ -6,55 +6,41 @@ import pathlib
 
 import gdstk
 
-# device sizes, as in spice/lewsaw_stage.spice: w, l, nf
-SIZES = {
-    "xmt": (16, 0.5, 4),
-    "xpassn": (2, 0.15, 1),
-    "xpassp": (2, 0.15, 1),
-    "xpull": (1, 0.15, 1),
-    "xm1": (10, 0.35, 2),
-    "xm2": (10, 0.35, 2),
-    "xmpd": (24, 0.5, 8),
-    "xmpo": (12, 0.5, 4),
-    "xmcd": (24, 0.5, 8),
-    "xmco": (12, 0.5, 4),
-    "xcn": (6.5, 6.5, 1),
-    "xm3": (2, 0.15, 1),
-    "xleak2": (1, 0.5, 2),
-    "xleak1a": (0.5, 0.5, 1),
-    "xleak1b": (0.5, 0.5, 1),
-    "xsn": (0.5, 0.15, 1),
-    "xsp": (1, 0.15, 1),
-    "xdn": (1, 0.15, 1),
-    "xdp": (2, 0.15, 1),
-    "xenn1": (1, 0.15, 1),
-    "xenn2": (1, 0.15, 1),
-    "xenp1": (1, 0.15, 1),
-    "xenp2": (1, 0.15, 1),
-    "xpdn": (1, 0.15, 1),
-    "xpdp": (2, 0.15, 1),
-}
+SCHEMATIC = pathlib.Path(__file__).resolve().parent.parent / "spice" / "lewsaw_stage.spice"
 
-# drain, gate, source of the single devices
-TERMINALS = {
-    "xpassn": ("vbn", "en", "tg"),
-    "xpassp": ("vbn", "pd", "tg"),
-    "xpull": ("tg", "pd", "vss"),
-    "xm3": ("ramp", "dis", "vss"),
-    "xleak2": ("ramp", "leak2", "avdd"),
-    "xleak1a": ("ramp", "leak1a", "avdd"),
-    "xleak1b": ("ramp", "leak1b", "avdd"),
-    "xsn": ("swb", "sense", "vss"),
-    "xsp": ("swb", "sense", "dvdd"),
-    "xdn": ("dis", "swb", "vss"),
-    "xdp": ("dis", "swb", "dvdd"),
-    "xenn1": ("en", "dis", "mid"),
-    "xenn2": ("mid", "sb", "vss"),
-    "xenp1": ("en", "dis", "dvdd"),
-    "xenp2": ("en", "sb", "dvdd"),
-    "xpdn": ("pd", "en", "vss"),
-    "xpdp": ("pd", "en", "dvdd"),
-}
+
+def read_schematic(path):
+    """Sizes, terminals and models of the stage's devices, by instance name."""
+    devices = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        params = dict(word.split("=", 1) for word in words if "=" in word)
+        nodes = [word for word in words[1:] if "=" not in word]
+        model = nodes.pop()
+        devices[words[0].lower()] = {
+            "nets": nodes,
+            "model": model,
+            "w": float(params["w"]),
+            "l": float(params["l"]),
+            "nf": int(params.get("nf", 1)),
+        }
+    return devices
+
+
+# every size comes from the stage's schematic; only the drawing lives here
+DEVICES = read_schematic(SCHEMATIC)
+SIZES = {name: (d["w"], d["l"], d["nf"]) for name, d in DEVICES.items()}
+TERMINALS = {name: tuple(d["nets"][:3]) for name, d in DEVICES.items()
+             if not d["model"].startswith("sky130_fd_pr__cap")}
+
+
+def low_threshold(*names):
+    kinds = {DEVICES[name]["model"].endswith("_lvt") for name in names}
+    assert len(kinds) == 1, names
+    return kinds.pop()
+
 
 STAGE_PORTS = ["avdd", "dvdd", "vss", "vbn", "vbp", "vref1", "sb", "prev",
                "sense", "ramp", "swb", "leak2", "leak1a", "leak1b"]
@@ -243,15 +229,12 @@ class Island:
 # rows: islands side by side, taps at both ends, met2 tracks above
 
 class Row:
-    def __init__(self, name, kind, islands, supply, lvt=False, well=None):
+    def __init__(self, name, kind, islands, supply, well=None):
         self.name = name
         self.kind = kind
         self.islands = islands
         self.supply = supply
         self.well = well
-        if lvt:
-            for island in islands:
-                island.lvt = True
         self.height = max(island.width for island in islands)
 
     def place(self, canvas, x, y):
@@ -326,51 +309,72 @@ def mirror_order(pairs_a, pairs_b):
     return order
 
 
+DRAWN = set()
+
+
+def expect(name, drain, gate, source, body):
+    """Stop if the schematic no longer wires a device as it is drawn."""
+    nets = DEVICES[name]["nets"]
+    assert nets == [drain, gate, source, body], (name, nets)
+    DRAWN.add(name)
+
+
 def stage_rows():
-    def single(name):
+    def single(name, body):
         w, l, nf = SIZES[name]
         drain, gate, source = TERMINALS[name]
+        expect(name, drain, gate, source, body)
         seq = [source]
         for k in range(nf):
             seq += [gate, drain if k % 2 == 0 else source]
-        return Island(seq, w / nf, l)
+        return Island(seq, w / nf, l, lvt=low_threshold(name))
 
     logic_n = Row("logic_n", "n",
-                  [single(name) for name in
+                  [single(name, "vss") for name in
                    ("xpassn", "xpull", "xdn", "xenn1", "xenn2", "xpdn")],
                   "vss")
 
     w, l, nf = SIZES["xmt"]
+    expect("xmt", "tail", "tg", "vss", "vss")
     seq = ["vss"]
     for k in range(nf):
         seq += ["tg", "tail" if k % 2 == 0 else "vss"]
-    tail = Row("tail", "n", [Island(seq, w / nf, l, dummies=True)], "vss", lvt=True)
+    tail = Row("tail", "n", [Island(seq, w / nf, l, dummies=True, lvt=low_threshold("xmt"))], "vss")
 
     # the pair sits with the ramp's other loads, near the ports
     w, l, nf = SIZES["xm1"]
     assert SIZES["xm2"] == SIZES["xm1"] and nf % 2 == 0
+    expect("xm1", "mirror", "prev", "tail", "vss")
+    expect("xm2", "avdd", "vref1", "tail", "vss")
     seq = ["mirror"]
     for k in range(nf // 2):
         seq += ["prev", "tail", "vref1", "avdd", "vref1", "tail", "prev", "mirror"]
-    pair = Island(seq, w / nf, l, lvt=True)
-    steer = Row("steer", "n", [single("xsn"), pair, single("xm3")], "vss")
+    pair = Island(seq, w / nf, l, lvt=low_threshold("xm1", "xm2"))
+    steer = Row("steer", "n", [single("xsn", "vss"), pair, single("xm3", "vss")], "vss")
 
     logic_p = Row("logic_p", "p",
-                  [single(name) for name in ("xsp", "xdp", "xenp1", "xenp2", "xpdp")],
+                  [single(name, "dvdd") for name in ("xsp", "xdp", "xenp1", "xenp2", "xpdp")],
                   "dvdd", well="dvdd")
+
     wd, ld, nfd = SIZES["xmpd"]
     wo, lo, nfo = SIZES["xmpo"]
     assert wd / nfd == wo / nfo and ld == lo and nfd % 2 == 0 and nfo % 2 == 0
+    expect("xmpd", "inner", "mirror", "avdd", "avdd")
+    expect("xmpo", "outer", "mirror", "avdd", "avdd")
     order = mirror_order(nfd // 2, nfo // 2)
     seq = ["avdd"]
     for unit in order:
         seq += ["mirror", "inner" if unit == "a" else "outer", "mirror", "avdd"]
-    mirror = Row("mirror", "p", [single("xpassp"), Island(seq, wd / nfd, ld, dummies=True, lvt=True)],
+    mirror = Row("mirror", "p",
+                 [single("xpassp", "avdd"),
+                  Island(seq, wd / nfd, ld, dummies=True, lvt=low_threshold("xmpd", "xmpo"))],
                  "avdd", well="avdd")
 
     wd, ld, nfd = SIZES["xmcd"]
     wo, lo, nfo = SIZES["xmco"]
-    assert wd / nfd == wo / nfo and ld == lo
+    assert wd / nfd == wo / nfo and ld == lo and nfd % 2 == 0 and nfo % 2 == 0
+    expect("xmcd", "mirror", "vbp", "inner", "avdd")
+    expect("xmco", "ramp", "vbp", "outer", "avdd")
     # output cascodes grouped in the middle keeps the ramp's drains together
     # and the row common-centroid
     pairs_a, pairs_b = nfd // 2, nfo // 2
@@ -385,10 +389,11 @@ def stage_rows():
             groups[-1] += pair[1:]
         else:
             groups.append(pair)
-    islands = [Island(seq, wd / nfd, ld, dummies=k in (0, len(groups) - 1), lvt=True)
+    lvt = low_threshold("xmcd", "xmco")
+    islands = [Island(seq, wd / nfd, ld, dummies=k in (0, len(groups) - 1), lvt=lvt)
                for k, seq in enumerate(groups)]
     cascode = Row("cascode", "p", islands, "avdd", well="avdd")
-    leaks = Row("leaks", "p", [single(name) for name in ("xleak2", "xleak1a", "xleak1b")],
+    leaks = Row("leaks", "p", [single(name, "avdd") for name in ("xleak2", "xleak1a", "xleak1b")],
                 "avdd", well="avdd")
 
     # rows from the bottom edge: the ramp's loads first
@@ -402,6 +407,9 @@ def draw_stage(library):
 
     # ramp capacitor at the bottom edge, vss plate below, ramp plate on met4
     w, l, _ = SIZES["xcn"]
+    assert DEVICES["xcn"]["nets"] == ["ramp", "vss"]
+    DRAWN.add("xcn")
+    assert DRAWN == set(DEVICES), set(DEVICES) ^ DRAWN
     vss_rail = 0.6
     cap_y = vss_rail + 0.9
     rows_bottom = cap_y + l + 0.2 + 1.8
