@@ -89,6 +89,7 @@ ISLAND_GAP = 0.45
 TRUNK_X0 = 0.6
 RAMP_PITCH = 1.4
 CHANNEL_MARGIN = 1.2
+TAP_GUARD = 0.95
 IMPLANT_MARGIN = 0.30
 WELL_ENC = 0.30
 GRID = 0.005
@@ -584,6 +585,15 @@ def draw_ring(library, stage, trunk_x, pitch, stage_top):
             else:
                 canvas.rect("met3", x - TRUNK / 2, -0.5, x + TRUNK / 2, shields[-1] + 0.2)
             canvas.via3(x, track_y[net])
+
+            # vss guards beside each tap, because a tap of the other row
+            # passes 1.9 um from some taps and not from others
+            for side in (-1, 1):
+                guard = x + side * TAP_GUARD
+                canvas.rect("met3", guard - TRUNK / 2, shields[0] - 0.2, guard + TRUNK / 2, shields[-1] + 0.2)
+                for ty in shields:
+                    canvas.via3(guard, ty)
+
         nets = {"leak2": leak2, "leak1a": leak1a, "leak1b": leak1b}
         for port in straps:
             nets[port] = port
