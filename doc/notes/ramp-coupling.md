@@ -1,0 +1,24 @@
+# Unequal coupling between the ramps in the ring
+
+The ring places stages 1 to 3 above a channel of ramp tracks and stages 4 to 6
+below it, turned half a turn. Every ramp has three met3 taps that cross the
+whole channel, so the taps and tracks of every ramp have the same length. The
+first extraction still gave unequal coupling between ramps at the same distance
+in the ring. Ramp1 to ramp5 and ramp2 to ramp4 had 2.08 fF, while the other
+pairs two stages apart had 0.48 fF, and the wiring on ramp3 and ramp6 was
+1.3 fF below that on the other ramps (44.65 to 46.02 fF).
+
+Cause: the taps of the lower row fall between those of the upper row, and four
+of them pass only 1.9 um from a tap of another ramp. Ramp3 and ramp6 each pass
+their own second tap there, so they gained nothing. A ramp that is discharged
+kicks its neighbour by the coupling over the node's 130 fF, and an uneven kick
+skews the steps and the duty cycle at out.
+
+Fix: every ramp tap has a met3 vss guard on each side across the channel,
+0.95 um from its centre and tied to the met4 shields through via3. Where two
+taps are 1.9 um apart their guards coincide. The coupling matrix is now the
+same for every ramp (0.88 fF to the ramps one stage away, 0.40 fF two away,
+1.03 fF three away), and the wiring on every ramp is 51.44 to 51.48 fF. The
+guards add about 6 fF to each ramp, near 5 % of the node, which lowers the
+frequency at a given current by about as much. Run: `signoff extract signoff/lewsaw_ring.toml
+lewsaw_ring`, extracted layout, capacitance only.
