@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Draw lewsaw_stage and lewsaw_ring into build/gds."""
 
+import argparse
 import math
 import pathlib
 
@@ -30,10 +31,14 @@ def read_schematic(path):
 
 
 # every size comes from the stage's schematic; only the drawing lives here
-DEVICES = read_schematic(SCHEMATIC)
-SIZES = {name: (d["w"], d["l"], d["nf"]) for name, d in DEVICES.items()}
-TERMINALS = {name: tuple(d["nets"][:3]) for name, d in DEVICES.items()
-             if not d["model"].startswith("sky130_fd_pr__cap")}
+DEVICES, SIZES, TERMINALS = {}, {}, {}
+
+
+def load(path):
+    DEVICES.update(read_schematic(path))
+    SIZES.update({name: (d["w"], d["l"], d["nf"]) for name, d in DEVICES.items()})
+    TERMINALS.update({name: tuple(d["nets"][:3]) for name, d in DEVICES.items()
+                      if not d["model"].startswith("sky130_fd_pr__cap")})
 
 
 def low_threshold(*names):
@@ -89,7 +94,6 @@ ISLAND_GAP = 0.45
 TRUNK_X0 = 0.6
 RAMP_PITCH = 1.4
 CHANNEL_MARGIN = 1.2
-TAP_GUARD = 0.95
 IMPLANT_MARGIN = 0.30
 WELL_ENC = 0.30
 GRID = 0.005
@@ -446,7 +450,7 @@ def draw_stage(library):
     # the top plate is reached through one band of via3 only, because met4
     # over the whole plate adds met4 to met3 coupling on the ramp
     ramp_y = cap_y + l / 2
-    count_x = int((w - 0.6) / 0.4) + 1
+    count_x = int((w - 0.8) / 0.4 + 1e-9) + 1
     start_x = cap_x + w / 2 - (count_x - 1) * 0.2
     canvas.rect("met4", cap_x + 0.2, ramp_y - 0.6, cap_x + w - 0.2, ramp_y + 0.6)
     for i in range(count_x):
@@ -510,7 +514,7 @@ def draw_stage(library):
 
 
 # the ring: stages 1 to 3 left to right over stages 6 to 4, the lower row
-# turned half a turn, so every ramp port faces the channel between the rows
+# mirrored, so every ramp port faces the channel between the rows
 
 def draw_ring(library, stage, trunk_x, pitch, stage_top):
     cell = library.new_cell("lewsaw_ring")
@@ -529,6 +533,15 @@ def draw_ring(library, stage, trunk_x, pitch, stage_top):
     shields.append(y)
     channel = y + CHANNEL_MARGIN
 
+    # the lower row is mirrored, which keeps every finger in the same order
+    # from left to right, and shifted by half a tap pitch, so that its taps
+    # fall midway between those of the upper row
+    taps = sorted(trunk_x[port] for port in BOTTOM_PORTS)
+    gap = taps[1] - taps[0]
+    assert all(abs(b - a - gap) < 1e-6 for a, b in zip(taps, taps[1:])), taps
+    shift = gap / 2
+    guard = gap / 4
+
     placements = []
     for k in range(6):
         if k < 3:
@@ -537,11 +550,12 @@ def draw_ring(library, stage, trunk_x, pitch, stage_top):
             cell.add(gdstk.Reference(stage, origin))
         else:
             column = 5 - k
-            origin = (column * pitch + x0 + x1, 0.0)
+            origin = (column * pitch + shift, 0.0)
             placements.append((k, origin, -1))
-            cell.add(gdstk.Reference(stage, origin, rotation=math.pi))
+            cell.add(gdstk.Reference(stage, origin, x_reflection=True))
 
-    left, right = -1.0, 3 * pitch - 0.4
+    left = x0 - 0.7
+    right = 2 * pitch + shift + x1 + 1.0
     for ty in shields:
         canvas.rect("met4", left, ty - 0.2, right, ty + 0.2)
     for net in ramps:
@@ -576,7 +590,7 @@ def draw_ring(library, stage, trunk_x, pitch, stage_top):
         prev, sense, ramp, swb, leak2, leak1a, leak1b = RING_STAGES[k]
 
         def column(port):
-            return origin[0] + turn * trunk_x[port]
+            return origin[0] + trunk_x[port]
 
         for port, net in (("prev", prev), ("sense", sense), ("ramp", ramp)):
             x = column(port)
@@ -586,13 +600,14 @@ def draw_ring(library, stage, trunk_x, pitch, stage_top):
                 canvas.rect("met3", x - TRUNK / 2, -0.5, x + TRUNK / 2, shields[-1] + 0.2)
             canvas.via3(x, track_y[net])
 
-            # vss guards beside each tap, because a tap of the other row
-            # passes 1.9 um from some taps and not from others
+            # vss guards beside each tap, shared between neighbours, because
+            # the outer taps of each group have no tap on one side
             for side in (-1, 1):
-                guard = x + side * TAP_GUARD
-                canvas.rect("met3", guard - TRUNK / 2, shields[0] - 0.2, guard + TRUNK / 2, shields[-1] + 0.2)
+                guard_x = x + side * guard
+                canvas.rect("met3", guard_x - TRUNK / 2, shields[0] - 0.2,
+                            guard_x + TRUNK / 2, shields[-1] + 0.2)
                 for ty in shields:
-                    canvas.via3(guard, ty)
+                    canvas.via3(guard_x, ty)
 
         nets = {"leak2": leak2, "leak1a": leak1a, "leak1b": leak1b}
         for port in straps:
@@ -613,7 +628,12 @@ def draw_ring(library, stage, trunk_x, pitch, stage_top):
 
 
 def main():
-    out = pathlib.Path("build/gds")
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--schematic", type=pathlib.Path, default=SCHEMATIC)
+    parser.add_argument("--out", type=pathlib.Path, default=pathlib.Path("build/gds"))
+    args = parser.parse_args()
+    load(args.schematic)
+    out = args.out
     out.mkdir(parents=True, exist_ok=True)
 
     library = gdstk.Library("lewsaw", unit=1e-6, precision=1e-9)

@@ -1,7 +1,7 @@
 # Unequal coupling between the ramps in the ring
 
 The ring places stages 1 to 3 above a channel of ramp tracks and stages 4 to 6
-below it, turned half a turn. Every ramp has three met3 taps that cross the
+below it. The lower row was first turned half a turn. Every ramp has three met3 taps that cross the
 whole channel, so the taps and tracks of every ramp have the same length. The
 first extraction still gave unequal coupling between ramps at the same distance
 in the ring. Ramp1 to ramp5 and ramp2 to ramp4 had 2.08 fF, while the other
@@ -14,11 +14,14 @@ their own second tap there, so they gained nothing. A ramp that is discharged
 kicks its neighbour by the coupling over the node's 130 fF, and an uneven kick
 skews the steps and the duty cycle at out.
 
-Fix: every ramp tap has a met3 vss guard on each side across the channel,
-0.95 um from its centre and tied to the met4 shields through via3. Where two
-taps are 1.9 um apart their guards coincide. The coupling matrix is now the
-same for every ramp (0.88 fF to the ramps one stage away, 0.40 fF two away,
-1.03 fF three away), and the wiring on every ramp is 51.44 to 51.48 fF. The
-guards add about 6 fF to each ramp, near 5 % of the node, which lowers the
-frequency at a given current by about as much. Run: `signoff extract signoff/lewsaw_ring.toml
-lewsaw_ring`, extracted layout, capacitance only.
+Fix: the lower row is mirrored instead of turned, which also keeps every
+finger in the same left-to-right order in all six stages, and shifted by half
+the tap pitch (2.4 um), so that its taps fall midway between those of the upper
+row whatever the stage's width. Every ramp tap has a met3 vss guard on each
+side across the channel, 1.2 um from its centre and tied to the met4 shields
+through via3, and neighbouring taps share their guard. The coupling matrix is
+now the same for every ramp (0.90 fF to the ramps one stage away, 0.43 fF two
+away, 1.05 fF three away), and the wiring on every ramp is 49.83 to 49.89 fF.
+The guards add about 4 fF to each ramp, near 3 % of the node, which lowers the
+frequency at a given current by about as much. Run: `signoff extract
+signoff/lewsaw_ring.toml lewsaw_ring`, extracted layout, capacitance only.
