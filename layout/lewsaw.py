@@ -395,8 +395,9 @@ def stage_rows():
         else:
             groups.append(pair)
     lvt = low_threshold("xmcd", "xmco")
-    islands = [Island(seq, wd / nfd, ld, dummies=k in (0, len(groups) - 1), lvt=lvt)
-               for k, seq in enumerate(groups)]
+    # every group has its own end dummies, so no cascode finger sits at a
+    # diffusion end
+    islands = [Island(seq, wd / nfd, ld, dummies=True, lvt=lvt) for seq in groups]
     cascode = Row("cascode", "p", islands, "avdd", well="avdd")
     leaks = Row("leaks", "p", [single(name, "avdd") for name in ("xleak2", "xleak1a", "xleak1b")],
                 "avdd", well="avdd")
