@@ -3,7 +3,7 @@ CONFIG := signoff/lewsaw.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup function test pending pytest signoff tables plots crossings states mismatch layout clean
+.PHONY: all setup function test pending pytest signoff tables plots crossings states mismatch layout images clean
 
 all: function
 
@@ -56,6 +56,10 @@ crossings states mismatch: setup
 # stage and ring GDS into build/gds
 layout: setup
 	$(PYTHON) layout/lewsaw.py
+
+# stage and ring pictures in doc/img, redrawn after every layout change
+images: layout
+	$(PYTHON) layout/render.py
 
 clean:
 	rm -rf build spec

@@ -92,6 +92,8 @@ each part of the specification not yet built.
 | `make test` | runs the measurement tests (pytest) and the whole `signoff run signoff/lewsaw.toml`, printing the core count and wall time |
 | `make tables` | rebuilds the gm/ID and inverter delay tables in `tables/` from ngspice sweeps (outside CI) |
 | `make plots` | redraws the datasheet curves in `doc/img/` from the waveforms of the last `signoff run` |
+| `make layout` | draws the stage and ring GDS into `build/gds/` from the sizes in the stage schematic |
+| `make images` | draws the layout and redraws its pictures in `doc/img/` |
 
 A whole `signoff run` took 3.1 minutes of wall time and 18 core-minutes on
 8 cores (user time of the run, including the planted fault), well inside the
@@ -105,6 +107,7 @@ on the PATH, and the SKY130 kit under `$PDK_ROOT`.
 | folder | contents |
 |---|---|
 | spice/ | one subcircuit a block: lewsaw, lewsaw_bias, lewsaw_vref, lewsaw_ring, lewsaw_stage, lewsaw_out |
+| layout/ | the gdstk script that draws the stage and ring, and the script that pictures them |
 | benches/ | plain ngspice testbenches, one a row group, and the shared bench-side source |
 | lewsaw/ | waveform measurements run as post scripts of the benches |
 | tests/ | pytest cases on synthetic waveforms, and the planted faults |
