@@ -3,10 +3,10 @@
 The schematic carried 9 fF of estimated wiring on each ramp (4 fF in the ring
 and 5 fF in the stage). The extracted ring carries 49.8 to 49.9 fF on each
 ramp, close to 40 % on top of the schematic's 130 fF node. About 29 fF of it is
-inside the stages (the own ramp net, 17 fF, the sense trunk of the stage two
-places on, 7.5 fF, and the prev trunk of the next stage, 4.3 fF), and about 21
-fF is the channel of ramp tracks between the rows, of which 9.5 fF are the vss
-shields and tap guards.
+inside the stages (the stage's own ramp net, 17 fF, the sense trunk of the
+stage two places on, 7.5 fF, and the prev trunk of the next stage, 4.3 fF), and
+about 21 fF is the channel of ramp tracks between the rows, of which 9.5 fF are
+the vss shields and tap guards.
 
 Cause: every ramp reaches three rows of its own stage through a met3 trunk and
 met2 tracks, runs the full width of the ring (66 um) on met4, and has three
