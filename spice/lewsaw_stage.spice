@@ -6,8 +6,9 @@
 * so vdsat is near 0.15 V, and the low threshold keeps vbn and the pin low
 xmt tail tg vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 * transmission gate, because an nmos alone barely passes vbn at ss_cold
-xpassn vbn en tg vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpassp vbn pd tg avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* low threshold and w=4 recharge the tail gate within the release budget at ss_hot, 1.62 V
+xpassn vbn en tg vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpassp vbn pd tg avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * the pull-down only holds a gate that the pass gate has let go, so it stays minimum
 xpull tg pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * about 25 um from the switches to the tail gate
@@ -48,9 +49,9 @@ xleak1a ramp leak1a avdd avdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.
 xleak1b ramp leak1b avdd avdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * reset sense
-* pmos twice the nmos puts the threshold at 0.47 to 0.50 dvdd over the corners (dc sweep),
-* which keeps vref2 over vref1 between 0.75 and 0.8
-xsn swb sense vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* a low-threshold nmos as wide as the pmos puts the threshold at 0.41 to 0.47 dvdd over the corners
+* (release bench), so r is 0.65 to 0.76 and the rest window is longer
+xsn swb sense vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsp swb sense dvdd dvdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * about 25 um to the second inverter
 cwswb swb vss 2f
