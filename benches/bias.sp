@@ -38,8 +38,7 @@ vprev prev 0 0
 
 * switch of the first tail gate
 * held at 0 V from 5 ns for 3.8 ns, a third of an 87 MHz period, and released at 8.85 ns
-xpassn vbn en tg 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpassp vbn pd tg avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpassn vbn en tg 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpull tg pd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cwtg tg 0 2f
 ven en 0 pulse({vdd} 0 5n 50p 50p 3.8n 1)

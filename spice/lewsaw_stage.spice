@@ -5,10 +5,9 @@
 * two reference units at gm/id 12 to 14 for 100 uA (vgs 0.65 V tt, 0.71 V ss_cold in the tables),
 * so vdsat is near 0.15 V, and the low threshold keeps vbn and the pin low
 xmt tail tg vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-* transmission gate, because an nmos alone barely passes vbn at ss_cold
-* low threshold and w=4 recharge the tail gate within the release budget at ss_hot, 1.62 V
+* a low-threshold nmos passes vbn alone at ss_cold, 1.62 V, so the pmos half is gone
+* w=4 brings the gate within 1 % of vbn in half the rest window at ss_hot, 1.62 V, where the recharge then waits on vbn
 xpassn vbn en tg vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpassp vbn pd tg avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * the pull-down only holds a gate that the pass gate has let go, so it stays minimum
 xpull tg pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * about 25 um from the switches to the tail gate
