@@ -3,8 +3,9 @@ lewsaw release of the switched tail at the top of the range
 .include $ROOT/spice/lewsaw_ring.spice
 .include $ROOT/spice/lewsaw.spice
 .param itop=50u
-* four periods at the lowest corner gain, about 0.9 MHz/uA
-* the first lap settles, two are measured, and the last windows close in the fourth
+* periods at the lowest corner gain, about 0.9 MHz/uA
+* the first lap settles and one is measured, because a second lap repeats the first within a few picoseconds;
+* the half period at the end lets the last window close
 .param period={1 / (0.9e12 * itop)}
 .csparam vddcs={vdd}
 .csparam period={period}
@@ -23,7 +24,7 @@ cload out 0 50f
 * spare stage for the sense threshold
 * its sense input climbs slowly over the run, so the inverter switches at its dc threshold to within a millivolt;
 * tail, mirror and leaks are off
-vsweep sweep 0 pwl(0 0 {4 * period} {vdd})
+vsweep sweep 0 pwl(0 0 {3.5 * period} {vdd})
 xprobe avdd dvdd 0 0 avdd 0 dvdd 0 sweep probe_ramp probe_swb avdd avdd avdd lewsaw_stage
 
 * one pulse, ramp 1 crossing vref1 with ramp 6 held high
@@ -34,8 +35,8 @@ save v(xdut.xring.ramp1) v(xdut.xring.ramp2) v(xdut.xring.ramp3) v(xdut.xring.ra
 save v(xdut.xring.x1.tg) v(xdut.xring.x2.tg) v(xdut.xring.x3.tg) v(xdut.xring.x4.tg) v(xdut.xring.x5.tg) v(xdut.xring.x6.tg)
 save v(xdut.vbn) v(xdut.vref1) v(sweep) v(probe_swb)
 
-let stop = 4 * period
-let step = period / 400
+let stop = 3.5 * period
+let step = period / 200
 tran $&step $&stop
 
 * sense threshold
@@ -61,7 +62,7 @@ let vref1_mean = -1
 meas tran vref1_mean avg vref1 from=$&settle to=$&stop
 let r = vref2 / vref1_mean
 
-* release against window, each stage over two laps
+* release against window, each stage once
 * stage n is released once ramp n+4 passes vref2 and must be back on vbn before ramp n-1 passes vref1;
 * vbn is taken as it stands when the chain starts, before this stage's own recharge dips it
 let release_worst = -1
@@ -77,39 +78,34 @@ while stage <= 6
   let sense = v(xdut.xring.ramp{$late}) - vref2
   let start = v(xdut.xring.ramp{$early}) - vref1
   let gate = v(xdut.xring.x{$stage}.tg)
-  let lap = 1
-  while lap <= 2
-    set lap = "$&lap"
-    let chain = -1
-    meas tran chain when sense=0 rise=$lap td=$&settle
-    if chain < 0
-      echo Error: ramp $late did not pass vref2 on lap $lap
-      quit 1
-    end
-    let vbn_rest = -1
-    meas tran vbn_rest find vbn at=$&chain
-    let settled = gate - 0.99 * vbn_rest
-    let ready = -1
-    let steer = -1
-    meas tran ready when settled=0 rise=1 td=$&chain
-    meas tran steer when start=0 rise=1 td=$&chain
-    if ready < 0
-      echo Error: the tail gate of stage $stage never reached vbn on lap $lap
-      quit 1
-    end
-    if steer < 0
-      echo Error: ramp $early did not pass vref1 after the release of stage $stage on lap $lap
-      quit 1
-    end
-    let release = ready - chain
-    let window = steer - chain
-    let share = release / window
-    if share > share_worst
-      let share_worst = share
-      let release_worst = release
-      let window_worst = window
-    end
-    let lap = lap + 1
+  let chain = -1
+  meas tran chain when sense=0 rise=1 td=$&settle
+  if chain < 0
+    echo Error: ramp $late did not pass vref2
+    quit 1
+  end
+  let vbn_rest = -1
+  meas tran vbn_rest find vbn at=$&chain
+  let settled = gate - 0.99 * vbn_rest
+  let ready = -1
+  let steer = -1
+  meas tran ready when settled=0 rise=1 td=$&chain
+  meas tran steer when start=0 rise=1 td=$&chain
+  if ready < 0
+    echo Error: the tail gate of stage $stage never reached vbn
+    quit 1
+  end
+  if steer < 0
+    echo Error: ramp $early did not pass vref1 after the release of stage $stage
+    quit 1
+  end
+  let release = ready - chain
+  let window = steer - chain
+  let share = release / window
+  if share > share_worst
+    let share_worst = share
+    let release_worst = release
+    let window_worst = window
   end
   let stage = stage + 1
 end
