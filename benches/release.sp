@@ -36,7 +36,7 @@ save v(xdut.xring.x1.tg) v(xdut.xring.x2.tg) v(xdut.xring.x3.tg) v(xdut.xring.x4
 save v(xdut.vbn) v(xdut.vref1) v(sweep) v(probe_swb)
 
 let stop = 3.5 * period
-let step = period / 200
+let step = period / 400
 tran $&step $&stop
 
 * sense threshold
