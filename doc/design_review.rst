@@ -47,7 +47,7 @@ answers it and the run that covers it. Rows marked serious have a run in CI.
      - Escape from the state with stages 1 and 4 high can take most of the
        20 cycles with small leaks.
      - moderate
-     - Leaks of 4, 3 and 2 % in stages 1 to 3 and VREF2 near 0.47 dvdd.
+     - Leaks of 4, 3 and 2 % in stages 1 to 3 and VREF2 at 0.41 to 0.47 dvdd.
      - Startup bench in CI. The starts from every static state are not
        built yet and are listed as pending.
    * - R5
