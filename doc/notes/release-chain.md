@@ -54,3 +54,10 @@ quarter of a point, and the rest of the bow comes from the bias and the
 charge path. The bias bench's recharge_ns fell from 0.90 to 0.77 ns at
 ss_hot and from 0.70 to 0.59 ns at tt, with the bias replica's switch
 changed to match.
+
+The other rows moved little or gained (`signoff sim` on the schematic, every
+locked corner). The saving bench reads 25.3 % at ff_hot, where the old stage
+read 25.0 %, and bias_match at ss_cold is 0.21 % instead of 1.01 %. The
+start-up bench's worst case at ss_cold fell from 10.7 to 9.3 cycles with the
+lower r. The tt tuning run with ten mismatch samples reads at most 1.87 % of
+span instead of 2.18 %, and power at tt rose from 0.978 to 0.980 mW.
