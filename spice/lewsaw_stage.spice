@@ -6,7 +6,7 @@
 * so vdsat is near 0.15 V, and the low threshold keeps vbn and the pin low
 xmt tail tg vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 * a low-threshold nmos passes vbn alone at ss_cold, 1.62 V, so the pmos half is gone
-* w=4 brings the gate within 1 % of vbn in half the rest window at ss_hot, 1.62 V, where the recharge then waits on vbn
+* at w=4 the recharge at ss_hot, 1.62 V waits on vbn rather than on the switch, so a wider one gains nothing
 xpassn vbn en tg vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * the pull-down only holds a gate that the pass gate has let go, so it stays minimum
 xpull tg pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -59,7 +59,7 @@ xdn dis swb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xdp dis swb dvdd dvdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * bias switch control
-* nand of dis and sb, then an inverter, so the pull-down turns on one gate after the nmos half of the pass gate opens
+* nand of dis and sb, then an inverter, so the pull-down turns on one gate after the pass gate closes
 xenn1 en dis mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xenn2 mid sb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xenp1 en dis dvdd dvdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
