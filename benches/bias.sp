@@ -11,10 +11,10 @@ vpin src ictrl 0
 
 * loop probe
 * the series source keeps the dc loop closed, and the shunt source adds the current injection
-vprobe fgate ictrl dc 0 ac 0
+vprobe fgate drive dc 0 ac 0
 iprobe 0 fgate dc 0 ac 0
 
-xdut avdd 0 ictrl fgate vref1 vbn vbp lewsaw_bias
+xdut avdd 0 ictrl drive fgate vref1 vbn vbp lewsaw_bias
 xvref avdd 0 vref1 lewsaw_vref
 
 * five tails on a held drain
