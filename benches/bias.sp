@@ -14,7 +14,7 @@ vpin src ictrl 0
 vprobe fgate drive dc 0 ac 0
 iprobe 0 fgate dc 0 ac 0
 
-xdut avdd 0 ictrl drive fgate vref1 vbn vbp lewsaw_bias
+xdut avdd 0 ictrl drive fgate vref1 vbn vbp vbl lewsaw_bias
 xvref avdd 0 vref1 lewsaw_vref
 
 * five tails on a held drain
@@ -48,7 +48,7 @@ vpd pd 0 pulse(0 {vdd} 5n 50p 50p 3.8n 1)
 * leak unit
 * drain at 0.4 V, midway up the escape ramp from 0 V to vref2
 vleak leakd 0 0.4
-xleak leakd vbp avdd avdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xleak leakd vbl avdd avdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 .control
 set units=degrees
@@ -81,6 +81,16 @@ foreach cur 5e-6 50e-6
   let cerr_charge = 100*(i(vt6)/(2*i(vpin))-1)
   let copy_err_charge_pct = mean(cerr_charge)
   echo copy_err_charge_pct = $&copy_err_charge_pct
+
+  * charge mirror input, fully steered
+  let prev_full = vddcs-0.2
+  alter vprev dc=$&prev_full
+  op
+  let mirror_diode_v = v(avdd)-v(inner)
+  let mirror_cascode_v = v(inner)-v(mirror)
+  echo mirror_diode_v = $&mirror_diode_v
+  echo mirror_cascode_v = $&mirror_cascode_v
+  alter vprev dc=0
 
   * copy error over the tail drain window
   dc vdrain 0.2 0.7 0.01

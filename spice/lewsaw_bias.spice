@@ -1,23 +1,45 @@
 * lewsaw_bias
-.subckt lewsaw_bias avdd vss ictrl drive fgate vref1 vbn vbp
+.subckt lewsaw_bias avdd vss ictrl drive fgate vref1 vbn vbp vbl
 
 * cascoded reference
+* the cascode is half of m2 at half its current, so nref sits within 10 mV of a resting tail
 xmc ictrl vref1 nref vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 15/16 of a reference unit, because the folded sink takes the other sixteenth of the pin current
 xmr nref vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 nf=2 ad=1.0875 as=2.175 pd=8.08 ps=16.16
 
 * folded input
+* the pmos turns the cascode's v_ds into its own v_sg, so the loop keeps the cascode saturated
+* and the pin sits one v_sg above nref instead of one v_gs above vbn
+* where the follower gate is higher (ss_cold, 50 uA) the pmos enters triode and the pin rides 6 mV above that gate
 xmp drive nref ictrl avdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* a sixteenth of the pin current, enough to keep the pin pole (1/gm of the pmos) above the unity-gain frequency
 xmb drive vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * follower gate filter
+* dominant pole; the pin, with 200 fF of source, is the second
 xcf fgate vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42
 
 * follower and its sink
+* the body is tied to vbn in an isolated p-well, which saves 77 mV of v_gs at 50 uA and ss_cold
+* w=320 brings v_gs there to 0.57 V and the follower gate to 1.28 V, under the 1.32 V pin limit
 xmf avdd fgate vbn vbn sky130_fd_pr__nfet_01v8_lvt w=320 l=0.15 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86
+* one reference unit, so the follower runs at ictrl and a released tail gate settles within 1.5 ns
 xms vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* about 100 fF, which trims the release dip at ff_hot from 32 to 29 mV and slows the recharge by only 0.04 ns
 xcvbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
-* leak and cascode bias
-xmvn vbp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmvp vbp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=12 ad=0.87 as=1.015 pd=9.48 ps=11.06
+* leak bias
+* an eighth of a reference unit into 12 fingers, so one 0.5 um finger carries about 1 % of ictrl at tt
+* the leg draws ictrl/8 rather than ictrl/2, because it never switches and counts against the saving
+* the narrow copy moves the unit leak from about 0.7 % at ss_cold to 1.4 % at ff_hot
+xmvn vbl vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmvp vbl vbl avdd avdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=12 ad=0.87 as=1.015 pd=9.48 ps=11.06
+
+* mirror cascode bias
+* kept apart from the leak bias, because the standard-threshold leak gate sits about 0.4 V too low
+* for the low-threshold mirror at ff_hot and 5 uA, where it left the input cascode 31 mV
+* ictrl/8 into w/l = 0.5 is six times the mirror's current density, which splits the diode's
+* 0.22 V at ff_hot and 5 uA into 0.13 V on the diode and 0.09 V on its cascode
+xmcn vbp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcp vbp vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends
