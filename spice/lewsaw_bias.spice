@@ -38,8 +38,8 @@ xmvp vbl vbl avdd avdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=12 ad=0.87 as=1.015 
 * mirror cascode bias
 * kept apart from the leak bias, because the standard-threshold leak gate sits about 0.4 V too low
 * for the low-threshold mirror at ff_hot and 5 uA, where it left the input cascode 31 mV
-* ictrl/8 into w/l = 0.5 is six times the mirror's current density, which splits the diode's
-* 0.22 V at ff_hot and 5 uA into 0.13 V on the diode and 0.09 V on its cascode
-xmcn vbp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmcp vbp vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* ictrl/16 into w/l = 0.4 splits the diode's 0.22 V at ff_hot and 5 uA into 0.13 V on the diode
+* and 0.09 V on its cascode, and leaves the output cascode 0.34 V at ff_hot, 50 uA and 1.62 V
+xmcn vbp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmcp vbp vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1.25 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends
