@@ -13,8 +13,8 @@ third of its current. The circuits are hand-written SPICE subcircuits in
 ```
             avdd                                 dvdd
              |                                    |
- ictrl ->[lewsaw_bias]--vbn, vbp--+               |
-             |                    v               |
+ ictrl ->[lewsaw_bias]--vbn, vbp, vbl--+          |
+             |                         v          |
          [lewsaw_vref]--vref1->[lewsaw_ring]--swb2, swb5-->[lewsaw_out]--> out
                                   ^   six lewsaw_stage,          (latch and
  sb -------------------------------   stage n started by ramp n-1,  buffer,

@@ -63,7 +63,7 @@ the clock at tt and 25 uA are in `img/waveforms.png`. Both are made by
 
 | cell | contents |
 |---|---|
-| lewsaw_bias | cascoded low-threshold reference with its cascode gate at vref1, a body-tied low-threshold source follower from the pin to vbn, 2.3 pF of MIM on the pin, and the vbp leg for the start-up leaks |
+| lewsaw_bias | cascoded low-threshold reference with its cascode gate at vref1, a folded PMOS input from the pin that drives the gate of a body-tied low-threshold source follower to vbn, 3.5 pF of MIM on the follower gate, a low-threshold leg for the mirror cascodes (vbp) and a standard-threshold leg for the start-up leaks (vbl) |
 | lewsaw_vref | res_high_po divider of 3 and 5 units (31.6 kohm each), vref1 = 5/8 avdd, 1.8 pF of MIM decoupling |
 | lewsaw_stage | switched tail (nfet_01v8_lvt, 16/0.5 um), transmission-gate pass switch and 0 V pull-down, low-threshold pair, 2:1 pfet_01v8_lvt mirror with cascodes on vbp, 88 fF MIM ramp capacitor, discharge switch, two sense inverters, three leak units |
 | lewsaw_ring | six stages, stage n started by ramp n-1 and reset by ramp n+2, leaks of 4, 3 and 2 % in stages 1 to 3 |

@@ -1,0 +1,64 @@
+# Charge mirror input cascode in triode at ff_hot
+
+The cascodes of the 2:1 charge mirror and the start-up leaks shared one gate
+net, vbp, made by a standard-threshold PMOS diode at the leaks' current
+density. At ff_hot and 5 uA that diode sat 0.61 V below avdd, while the
+low-threshold mirror diode needs only 0.20 V for its 10 uA. The diode kept
+0.17 V and its cascode 31 mV, so the input cascode was in triode and its
+V_SG no longer matched the output cascode's.
+
+Cause: one bias served two devices of different threshold at very different
+current densities. The leaks need the standard-threshold gate voltage to
+stay near 1 % of the charge current, so vbp could not move for the mirror.
+
+Fix: the leaks get their own net, vbl, from the unchanged leg, and the ring
+takes vbl as a port and wires it to the leak gates of stages 1 to 3. vbp now
+comes from a low-threshold PMOS diode (w = 0.5 um, l = 1.25 um) at ictrl/16,
+about four times the mirror's current density. The stage is unchanged. The
+leak unit reads 0.63 to 1.39 % of the pin current on the bias bench (0.62 to
+1.46 % before, the difference following vbn at ff_hot).
+
+| corner, supply | diode (V), 5 uA | cascode (V), 5 uA | diode (V), 50 uA | cascode (V), 50 uA |
+|---|---|---|---|---|
+| tt, 1.62 V | 0.133 | 0.339 | 0.239 | 0.490 |
+| ss_cold, 1.62 V | 0.103 | 0.595 | 0.184 | 0.731 |
+| ss_hot, 1.98 V | 0.146 | 0.252 | 0.258 | 0.439 |
+| ff_hot, 1.62 V | 0.128 | 0.088 | 0.271 | 0.248 |
+| ff_hot, 1.98 V | 0.129 | 0.089 | 0.272 | 0.248 |
+
+The drops are V_SD of the replica diode and its cascode with the pair fully
+steered (bias bench, `mirror_diode_v` and `mirror_cascode_v`). At ff_hot and
+5 uA the diode's 0.22 V cannot hold both devices above 4 kT/q, so it is
+split into 0.13 and 0.09 V. The output cascode keeps 0.34 V at the VREF1
+crossing at ff_hot, 50 uA and 1.62 V (0.37 V before).
+
+## Effect on the tuning range
+
+The tune bench was run at ff_hot and ss_hot at both supplies, before the
+bias change, with the folded input alone (note on the reference cascode),
+and with both changes.
+
+| run | f_lo, ff_hot 1.62 V | f_lo, ff_hot 1.98 V | f_hi, ss_hot 1.62 V | f_hi, ss_hot 1.98 V | linearity, ff_hot 1.62 / 1.98 V | linearity, ss_hot 1.62 / 1.98 V |
+|---|---|---|---|---|---|---|
+| before | 9.864 MHz | 8.818 MHz | 52.87 MHz | 45.76 MHz | 2.34 / 2.19 % | 2.49 / 2.89 % |
+| folded input | 9.743 MHz | 8.490 MHz | 53.35 MHz | 46.35 MHz | 2.30 / 2.24 % | 2.58 / 2.93 % |
+| folded input and cascode leg | 9.541 MHz | 8.314 MHz | 54.32 MHz | 47.15 MHz | 2.68 / 2.56 % | 1.90 / 2.04 % |
+
+f_hi at ff_hot is 62.1 and 55.4 MHz after both changes, and f_lo at ss_hot
+6.71 and 5.79 MHz. With both changes tt reads f_lo 7.63 and 6.57 MHz and f_hi
+63.1 and 54.7 MHz (1.62 and 1.98 V), and ss_cold f_lo 7.14 and 6.18 MHz and
+f_hi 63.5 and 52.5 MHz, so the lowest f_hi is at ss_hot, 1.98 V and the
+highest f_lo at ff_hot, 1.62 V. Their ratio rose from 4.64 to 4.94. The range
+window needs 5.0 x 1.105 = 5.53.
+
+Most of the remaining shortfall is compression at the top of the range, not
+excess at the bottom. At ff_hot and 1.62 V the slope between 5 and 10 uA is
+1.41 MHz/uA and between 40 and 50 uA 1.03 MHz/uA. At ss_hot and 1.98 V it is
+1.06 and 0.83 MHz/uA (0.75 before the cascode leg). The 5 uA point lies
+2.7 % of span below the fitted line at ff_hot, so a lower f_lo there now
+costs linearity, which rose to 2.68 % of span at ff_hot and 1.62 V.
+
+Runs, all on the schematic: `signoff sim signoff/lewsaw.toml bias --corner C
+--schematic --at vdd=1.62,1.98` at the four corners, and `signoff sim
+signoff/lewsaw.toml tune --corner C --schematic --samples 0 --at
+vdd=1.62,1.98` at ff_hot, ss_hot and tt (ss_cold at each supply in turn).
