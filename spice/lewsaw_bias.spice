@@ -14,6 +14,12 @@ xmr nref vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 nf=2 ad=1.0875 as=2
 xmp drive nref ictrl avdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 * a sixteenth of the pin current, enough to keep the pin pole (1/gm of the pmos) above the unity-gain frequency
 xmb drive vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* start-up path
+* at power-up vbn is low and nref floats up behind the pin, so the pmos barely conducts, the pin sits at the rail
+* and the source delivers a few microamps; the diode passes the pin current straight into the filter instead
+* in operation it shares the sink current with the pmos, which leaves the copy alone and the pin at least
+* 0.3 V above nref (ff_hot, 1.98 V, 5 uA)
+xmk ictrl ictrl drive vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * follower gate filter
 * dominant pole; the pin, with 200 fF of source, is the second
