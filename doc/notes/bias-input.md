@@ -21,7 +21,8 @@ pin sits one V_SG above nref. Where the follower gate is higher than that
 (ss_cold, 50 uA) the PMOS enters triode and the pin rides about 6 mV above
 the follower gate. The 3.5 pF filter moved from the pin to the follower gate,
 and the pin (200 fF from the source, against 1/gm of the PMOS) is the second
-pole.
+pole. A diode from the pin into the filter starts the loop at power-up (note
+on the slow start of the folded input).
 
 A first trial held the cascode gate at 3/4 avdd from a resistor divider. That
 put nref 0.2 V above a resting tail at ff_hot and gave -5.4 % at rest, so the
@@ -29,14 +30,14 @@ cascode gate went back to vref1, with the cascode sized as half of M2.
 
 | corner, supply | pin (V), before | pin (V), after | copy error at rest (%), before | after | over a charge (%), before | after | phase margin (deg), after |
 |---|---|---|---|---|---|---|---|
-| tt, 1.62 V | 0.85 to 1.11 | 0.91 to 1.12 | 0.19 to 0.29 | -0.14 to 0.36 | 4.2 to 5.3 | 4.4 to 4.9 | 75.8 to 85.4 |
-| tt, 1.98 V | 0.82 to 1.07 | 1.10 to 1.14 | 0.20 to 0.42 | 0.35 to 0.78 | 4.0 to 6.6 | 4.6 to 6.5 | 70.8 to 74.7 |
+| tt, 1.62 V | 0.85 to 1.11 | 0.91 to 1.12 | 0.19 to 0.29 | -0.14 to 0.36 | 4.2 to 5.3 | 4.4 to 4.9 | 75.7 to 85.4 |
+| tt, 1.98 V | 0.82 to 1.07 | 1.10 to 1.14 | 0.20 to 0.42 | 0.35 to 0.78 | 4.0 to 6.6 | 4.6 to 6.5 | 70.7 to 74.6 |
 | ss_cold, 1.62 V | 1.08 to 1.28 | 1.09 to 1.29 | 0.55 to 0.99 | 1.85 to 1.97 | 5.1 to 7.0 | 6.5 to 8.0 | 81.2 to 86.2 |
-| ss_cold, 1.98 V | 1.05 to 1.26 | 1.25 to 1.30 | 0.58 to 1.11 | 2.30 to 2.46 | 4.9 to 8.5 | 6.7 to 9.9 | 67.3 to 76.8 |
-| ss_hot, 1.62 V | 0.75 to 1.06 | 0.83 to 1.08 | 0.55 to 0.82 | 1.75 to 2.39 | 4.7 to 5.0 | 6.0 to 6.6 | 75.4 to 86.0 |
-| ss_hot, 1.98 V | 0.72 to 1.03 | 1.02 to 1.09 | 0.51 to 1.00 | 2.19 to 2.75 | 3.9 to 6.1 | 5.6 to 7.9 | 72.1 to 78.2 |
-| ff_hot, 1.62 V | 0.53 to 0.86 | 0.71 to 0.88 | -0.03 to 0.15 | -1.54 to -0.92 | 3.5 to 4.3 | 2.5 to 2.6 | 74.6 to 83.6 |
-| ff_hot, 1.98 V | 0.49 to 0.82 | 0.91 to 0.94 | -0.01 to 4.19 | -1.06 to -0.53 | 3.3 to 9.4 | 2.8 to 3.9 | 73.0 to 73.5 |
+| ss_cold, 1.98 V | 1.05 to 1.26 | 1.25 to 1.30 | 0.58 to 1.11 | 2.30 to 2.46 | 4.9 to 8.5 | 6.7 to 9.9 | 67.2 to 76.7 |
+| ss_hot, 1.62 V | 0.75 to 1.06 | 0.83 to 1.08 | 0.55 to 0.82 | 1.75 to 2.39 | 4.7 to 5.0 | 6.0 to 6.6 | 75.3 to 85.9 |
+| ss_hot, 1.98 V | 0.72 to 1.03 | 1.02 to 1.09 | 0.51 to 1.00 | 2.19 to 2.75 | 3.9 to 6.1 | 5.6 to 7.9 | 72.0 to 78.1 |
+| ff_hot, 1.62 V | 0.53 to 0.86 | 0.71 to 0.88 | -0.03 to 0.15 | -1.54 to -0.92 | 3.5 to 4.3 | 2.5 to 2.6 | 74.5 to 83.5 |
+| ff_hot, 1.98 V | 0.49 to 0.82 | 0.91 to 0.94 | -0.01 to 4.19 | -1.06 to -0.53 | 3.3 to 9.4 | 2.8 to 3.9 | 72.9 to 73.5 |
 
 Each range spans 5 and 50 uA. Before the change the phase margin was 88 to
 90 degrees everywhere. At ff_hot nref now sits within 12 mV of a resting tail
