@@ -36,27 +36,30 @@ crossing at ff_hot, 50 uA and 1.62 V (0.37 V before).
 
 The tune bench was run at ff_hot and ss_hot at both supplies, before the
 bias change, with the folded input alone (note on the reference cascode),
-and with both changes.
+with both changes, and with the start-up diode of the note on the slow start
+of the folded input.
 
 | run | f_lo, ff_hot 1.62 V | f_lo, ff_hot 1.98 V | f_hi, ss_hot 1.62 V | f_hi, ss_hot 1.98 V | linearity, ff_hot 1.62 / 1.98 V | linearity, ss_hot 1.62 / 1.98 V |
 |---|---|---|---|---|---|---|
 | before | 9.864 MHz | 8.818 MHz | 52.87 MHz | 45.76 MHz | 2.34 / 2.19 % | 2.49 / 2.89 % |
 | folded input | 9.743 MHz | 8.490 MHz | 53.35 MHz | 46.35 MHz | 2.30 / 2.24 % | 2.58 / 2.93 % |
 | folded input and cascode leg | 9.541 MHz | 8.314 MHz | 54.32 MHz | 47.15 MHz | 2.68 / 2.56 % | 1.90 / 2.04 % |
+| same, with the start-up diode | 9.546 MHz | 8.308 MHz | 54.32 MHz | 47.15 MHz | 2.66 / 2.58 % | 1.91 / 2.04 % |
 
-f_hi at ff_hot is 62.1 and 55.4 MHz after both changes, and f_lo at ss_hot
-6.71 and 5.79 MHz. With both changes tt reads f_lo 7.63 and 6.57 MHz and f_hi
-63.1 and 54.7 MHz (1.62 and 1.98 V), and ss_cold f_lo 7.14 and 6.18 MHz and
-f_hi 63.5 and 52.5 MHz, so the lowest f_hi is at ss_hot, 1.98 V and the
-highest f_lo at ff_hot, 1.62 V. Their ratio rose from 4.64 to 4.94. The range
-window needs 5.0 x 1.105 = 5.53.
+f_hi at ff_hot is 62.1 and 55.4 MHz in the last run, and f_lo at ss_hot
+6.71 and 5.79 MHz. Before the start-up diode, tt read f_lo 7.63 and
+6.57 MHz and f_hi 63.1 and 54.7 MHz (1.62 and 1.98 V), and ss_cold f_lo 7.14
+and 6.18 MHz and f_hi 63.5 and 52.5 MHz. The lowest f_hi is therefore at
+ss_hot, 1.98 V and the highest f_lo at ff_hot, 1.62 V. Their ratio rose from
+4.64 to 4.94 (47.15/9.546), against the 5.0 x 1.105 = 5.53 that the range
+window needs.
 
 Most of the remaining shortfall is compression at the top of the range, not
 excess at the bottom. At ff_hot and 1.62 V the slope between 5 and 10 uA is
 1.41 MHz/uA and between 40 and 50 uA 1.03 MHz/uA. At ss_hot and 1.98 V it is
 1.06 and 0.83 MHz/uA (0.75 before the cascode leg). The 5 uA point lies
 2.7 % of span below the fitted line at ff_hot, so a lower f_lo there now
-costs linearity, which rose to 2.68 % of span at ff_hot and 1.62 V.
+costs linearity, which rose to 2.66 % of span at ff_hot and 1.62 V.
 
 Runs, all on the schematic: `signoff sim signoff/lewsaw.toml bias --corner C
 --schematic --at vdd=1.62,1.98` at the four corners, and `signoff sim
