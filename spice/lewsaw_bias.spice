@@ -14,11 +14,11 @@ xmr nref vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 nf=2 ad=1.0875 as=2
 xmp drive nref ictrl avdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 * a sixteenth of the pin current, enough to keep the pin pole (1/gm of the pmos) above the unity-gain frequency
 xmb drive vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
 * start-up path
-* at power-up vbn is low and nref floats up behind the pin, so the pmos barely conducts, the pin sits at the rail
-* and the source delivers a few microamps; the diode passes the pin current straight into the filter instead
-* in operation it shares the sink current with the pmos, which leaves the copy alone and the pin at least
-* 0.3 V above nref (ff_hot, 1.98 V, 5 uA)
+* at power-up nref floats up behind the pin and the pmos stays nearly off, so this diode carries the pin current into the filter
+* in operation it shares the sink current with the pmos, so the copy holds and the pin stays 0.3 V over nref (ff_hot, 1.98 V, 5 uA)
+* 2 um brings the start at ss_cold and 50 uA back to 10 cycles
 xmk ictrl ictrl drive vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * follower gate filter
@@ -42,10 +42,8 @@ xmvn vbl vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 xmvp vbl vbl avdd avdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=12 ad=0.87 as=1.015 pd=9.48 ps=11.06
 
 * mirror cascode bias
-* kept apart from the leak bias, because the standard-threshold leak gate sits about 0.4 V too low
-* for the low-threshold mirror at ff_hot and 5 uA, where it left the input cascode 31 mV
-* ictrl/16 into w/l = 0.4 splits the diode's 0.22 V at ff_hot and 5 uA into 0.13 V on the diode
-* and 0.09 V on its cascode, and leaves the output cascode 0.34 V at ff_hot, 50 uA and 1.62 V
+* apart from the leak bias, whose standard-threshold gate sits 0.2 V too low for the low-threshold mirror at ff_hot and 5 uA
+* ictrl/16 into w/l = 0.4 gives the mirror diode 0.13 V and its cascode 0.09 V there, and the output cascode 0.34 V at 50 uA
 xmcn vbp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmcp vbp vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1.25 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends
