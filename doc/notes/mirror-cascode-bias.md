@@ -54,14 +54,30 @@ ss_hot, 1.98 V and the highest f_lo at ff_hot, 1.62 V. Their ratio rose from
 4.64 to 4.94 (47.15/9.546), against the 5.0 x 1.105 = 5.53 that the range
 window needs.
 
-Most of the remaining shortfall is compression at the top of the range, not
-excess at the bottom. At ff_hot and 1.62 V the slope between 5 and 10 uA is
-1.41 MHz/uA and between 40 and 50 uA 1.03 MHz/uA. At ss_hot and 1.98 V it is
-1.06 and 0.83 MHz/uA (0.75 before the cascode leg). The 5 uA point lies
-2.7 % of span below the fitted line at ff_hot, so a lower f_lo there now
-costs linearity, which rose to 2.66 % of span at ff_hot and 1.62 V.
+The remaining shortfall has two parts. The first is compression at the top
+of the range. At ff_hot and 1.62 V the slope between 5 and 10 uA is
+1.41 MHz/uA and between 40 and 50 uA 1.03 MHz/uA. At ss_hot and 1.98 V it
+is 1.06 and 0.83 MHz/uA (0.75 before the cascode leg). The second is a
+precharge at ff_hot. In the rest window the charge mirror's output, whose
+low-threshold PMOS is not off at a V_SG of zero at 125 C, passes 0.45 to
+0.55 uA into the ramp of a stage without leaks (stage 4, 5 uA, 1.62 V). The
+ramp then starts its charge 70 to 87 mV up, about 7 % of VREF1, against
+about 23 mV at 50 uA and none at ss_hot. The bias block cannot remove that
+current, because a cascode gate close enough to avdd to starve it would also
+starve the charge. Before the change the precharge was 78 to 82 mV.
+
+The 5 uA point lies 2.7 % of span below the fitted line at ff_hot, so a
+lower f_lo there now costs linearity, which rose to 2.66 % of span at
+ff_hot and 1.62 V. At tt the cascode leg raised f(5 uA) from 7.25 to
+7.63 MHz at 1.62 V and the linearity from 1.40 to 1.88 % of span, because
+the mirror devices now sit closer to the edge of saturation, where their
+ratio follows the cascodes' different drain voltages more. Over the ten
+mismatch samples at tt the linearity reads 1.47 to 2.70 % of span (1.33 to
+2.18 % before).
 
 Runs, all on the schematic: `signoff sim signoff/lewsaw.toml bias --corner C
 --schematic --at vdd=1.62,1.98` at the four corners, and `signoff sim
 signoff/lewsaw.toml tune --corner C --schematic --samples 0 --at
-vdd=1.62,1.98` at ff_hot, ss_hot and tt (ss_cold at each supply in turn).
+vdd=1.62,1.98` at ff_hot, ss_hot and tt (ss_cold at each supply in turn),
+and the same at tt with `--samples 10`. The rest-window current was probed
+in a copy of the tune deck at ff_hot, 1.62 V and 5 uA.
