@@ -71,9 +71,9 @@ lower f_lo there now costs linearity, which rose to 2.66 % of span at
 ff_hot and 1.62 V. At tt the cascode leg raised f(5 uA) from 7.25 to
 7.63 MHz at 1.62 V and the linearity from 1.40 to 1.88 % of span, because
 the mirror devices now sit closer to the edge of saturation, where their
-ratio follows the cascodes' different drain voltages more. Over the ten
-mismatch samples at tt the linearity reads 1.47 to 2.70 % of span (1.33 to
-2.18 % before).
+ratio most likely follows the cascodes' different drain voltages more (not
+probed). Over the ten mismatch samples at tt the linearity reads 1.47 to
+2.70 % of span (1.33 to 2.18 % before).
 
 Runs, all on the schematic: `signoff sim signoff/lewsaw.toml bias --corner C
 --schematic --at vdd=1.62,1.98` at the four corners, and `signoff sim
