@@ -69,15 +69,18 @@ starve the charge. Before the change the precharge was 78 to 82 mV.
 The 5 uA point lies 2.7 % of span below the fitted line at ff_hot, so a
 lower f_lo there now costs linearity, which rose to 2.66 % of span at
 ff_hot and 1.62 V. At tt the cascode leg raised f(5 uA) from 7.25 to
-7.63 MHz at 1.62 V and the linearity from 1.40 to 1.88 % of span, because
-the mirror devices now sit closer to the edge of saturation, where their
-ratio most likely follows the cascodes' different drain voltages more (not
+7.63 MHz at 1.62 V and the linearity from 1.40 to 1.88 % of span. The
+mirror devices now sit closer to the edge of saturation, where their ratio
+most likely follows the cascodes' different drain voltages more (not
 probed). Over the ten mismatch samples at tt the linearity reads 1.47 to
 2.70 % of span (1.33 to 2.18 % before).
+
+The saving at tt reads 25.32 % (25.67 % with the folded input alone) and
+the power at tt and 50 MHz 0.990 mW (0.978 mW before).
 
 Runs, all on the schematic: `signoff sim signoff/lewsaw.toml bias --corner C
 --schematic --at vdd=1.62,1.98` at the four corners, and `signoff sim
 signoff/lewsaw.toml tune --corner C --schematic --samples 0 --at
 vdd=1.62,1.98` at ff_hot, ss_hot and tt (ss_cold at each supply in turn),
-and the same at tt with `--samples 10`. The rest-window current was probed
+and the same at tt with `--samples 10`, and the saving and power benches at tt. The rest-window current was probed
 in a copy of the tune deck at ff_hot, 1.62 V and 5 uA.
