@@ -79,8 +79,9 @@ The saving at tt reads 25.32 % (25.67 % with the folded input alone) and
 the power at tt and 50 MHz 0.990 mW (0.978 mW before).
 
 Runs, all on the schematic: `signoff sim signoff/lewsaw.toml bias --corner C
---schematic --at vdd=1.62,1.98` at the four corners, and `signoff sim
+--schematic --at vdd=1.62,1.98` at the four corners; `signoff sim
 signoff/lewsaw.toml tune --corner C --schematic --samples 0 --at
 vdd=1.62,1.98` at ff_hot, ss_hot and tt (ss_cold at each supply in turn),
-and the same at tt with `--samples 10`, and the saving and power benches at tt. The rest-window current was probed
-in a copy of the tune deck at ff_hot, 1.62 V and 5 uA.
+and at tt with `--samples 10`; the saving and power benches at tt. The
+rest-window current was probed in a copy of the tune deck at ff_hot, 1.62 V
+and 5 uA. The power before the change is from the last sign-off run.
