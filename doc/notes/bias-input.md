@@ -43,10 +43,10 @@ Each range spans 5 and 50 uA. Before the change the phase margin was 88 to
 90 degrees everywhere. At ff_hot nref now sits within 12 mV of a resting tail
 at both supplies. The copy error at rest spreads by about 4 % over the
 corners because the narrow sink takes 5.9 % of the pin current at ss_cold and
-9.4 % at ff_hot instead of 6.25 %, and the reference's 3.75 um fingers copy
-about 1.8 % weaker than the tails' 4 um fingers. The error over a charge
-stays above the 3 % budget at every corner but ff_hot, for the reason in the
-note on the copy error.
+9.4 % at ff_hot instead of 6.25 %, and the reference's 3.75 um fingers carry
+about 1.8 % less per micron than the tails' 4 um fingers. The error over a
+charge exceeds the 3 % budget everywhere except ff_hot at 1.62 V (2.5 to
+2.6 %), for the reason given in the note on the copy error.
 
 The tune bench at ss_cold and 1.62 V reads a pin headroom of 0.317 V and a
 pin current within 0.72 % (0.33 V and 0.66 % in the last sign-off run
