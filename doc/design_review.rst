@@ -30,9 +30,11 @@ answers it and the run that covers it. Rows marked serious have a run in CI.
      - An NMOS follower from the pin drives vbn and keeps the cascode
        saturated. Tails and reference share one length of 0.5 um.
      - Row bias_stability and the copy error printed by the bias bench at
-       every corner, 5 and 50 uA. The copy error reads 3 to 9 % over a
-       charge (bias bench, schematic), above the 3 % budget, and the cascode is still in triode at
-       ff_hot and 5 uA. Both stay open in the notes.
+       every corner, 5 and 50 uA. Since the folded input of R13 the
+       cascode stays saturated at ff_hot and 5 uA, but the copy error still
+       reads 2.5 to 9.9 % over a charge (bias bench, schematic), above the
+       3 % budget everywhere except ff_hot at 1.62 V. It stays open in the
+       notes.
    * - R3
      - A gate recharge paid by the control current makes the switched copy
        slower than the constant-bias copy, so a saving taken at equal
