@@ -17,10 +17,11 @@ xm1 mirror prev tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as
 xm2 avdd vref1 tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * 2:1 pmos mirror
-* vsg about 0.85 V at 100 uA in 24 um, ss_cold, in the tables, so m1 keeps 0.2 V of drain at 1.62 V
-* l=0.5 keeps the gate on the mirror node small, because the cascodes hold the ratio
-xmpd inner mirror avdd avdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
-xmpo outer mirror avdd avdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+* standard threshold, because a low-threshold output leaks 0.5 uA into the resting ramp at ff_hot,
+* a tenth of the charge current at 5 uA
+* twice the low-threshold width keeps m1's drain at ss_cold, 1.62 V; l=0.5 keeps the mirror node small
+xmpd inner mirror avdd avdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+xmpo outer mirror avdd avdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 
 * mirror cascodes
 * gates on vbp hold both mirror drains at the same voltage, so the ratio no longer follows the ramp
