@@ -58,9 +58,9 @@ INNER_ORDER = ["tg", "en", "pd", "dis", "tail", "mirror", "inner", "outer"]
 
 RING_STAGES = [
     # prev, sense, ramp, swb, leak2, leak1a, leak1b
-    ("ramp6", "ramp3", "ramp1", "swb1", "vbp", "vbp", "vbp"),
-    ("ramp1", "ramp4", "ramp2", "swb2", "vbp", "vbp", "avdd"),
-    ("ramp2", "ramp5", "ramp3", "swb3", "vbp", "avdd", "avdd"),
+    ("ramp6", "ramp3", "ramp1", "swb1", "vbl", "vbl", "vbl"),
+    ("ramp1", "ramp4", "ramp2", "swb2", "vbl", "vbl", "avdd"),
+    ("ramp2", "ramp5", "ramp3", "swb3", "vbl", "avdd", "avdd"),
     ("ramp3", "ramp6", "ramp4", "swb4", "avdd", "avdd", "avdd"),
     ("ramp4", "ramp1", "ramp5", "swb5", "avdd", "avdd", "avdd"),
     ("ramp5", "ramp2", "ramp6", "swb6", "avdd", "avdd", "avdd"),
@@ -371,8 +371,7 @@ def stage_rows():
     for unit in order:
         seq += ["mirror", "inner" if unit == "a" else "outer", "mirror", "avdd"]
     mirror = Row("mirror", "p",
-                 [single("xpassp", "avdd"),
-                  Island(seq, wd / nfd, ld, dummies=True, lvt=low_threshold("xmpd", "xmpo"))],
+                 [Island(seq, wd / nfd, ld, dummies=True, lvt=low_threshold("xmpd", "xmpo"))],
                  "avdd", well="avdd")
 
     wd, ld, nfd = SIZES["xmcd"]
@@ -565,20 +564,24 @@ def draw_ring(library, stage, trunk_x, pitch, stage_top):
         canvas.label("met4", net, left + 0.4, ty, half=0.15)
 
     # straps 0.8 wide above and below the rows, joined at the left end
-    straps = ["vss", "avdd", "dvdd", "vbn", "vbp", "vref1", "sb"]
-    upper, lower = {}, {}
-    for k, net in enumerate(straps):
-        upper[net] = channel + stage_top + 1.2 + 1.6 * k
-        lower[net] = -stage_top - 1.2 - 1.6 * k
+    straps = ["vss", "avdd", "dvdd", "vbn", "vbp", "vbl", "vref1", "sb"]
+    # only stages 1 to 3 have leaks on vbl, so it has no lower strap
+    upper_only = {"vbl"}
+    lower_straps = [net for net in straps if net not in upper_only]
+    upper = {net: channel + stage_top + 1.2 + 1.6 * k for k, net in enumerate(straps)}
+    lower = {net: -stage_top - 1.2 - 1.6 * k for k, net in enumerate(lower_straps)}
     outer_top = upper[straps[-1]] + 0.4
-    outer_bottom = lower[straps[-1]] - 0.4
+    outer_bottom = lower[lower_straps[-1]] - 0.4
     strap_left = left - 1.2 - 1.0 * len(straps)
     for k, net in enumerate(straps):
         x = left - 1.2 - 1.0 * k
-        for ty in (upper[net], lower[net]):
-            canvas.rect("met4", min(strap_left, x - 0.4), ty - 0.4, right, ty + 0.4)
-            canvas.via3(x, ty)
-        canvas.rect("met3", x - 0.3, lower[net] - 0.4, x + 0.3, upper[net] + 0.4)
+        if net in upper_only:
+            canvas.rect("met4", strap_left, upper[net] - 0.4, right, upper[net] + 0.4)
+        else:
+            for ty in (upper[net], lower[net]):
+                canvas.rect("met4", min(strap_left, x - 0.4), ty - 0.4, right, ty + 0.4)
+                canvas.via3(x, ty)
+            canvas.rect("met3", x - 0.3, lower[net] - 0.4, x + 0.3, upper[net] + 0.4)
         canvas.label("met4", net, right - 0.6, upper[net])
     x = left - 1.2
     for ty in shields:
@@ -612,7 +615,8 @@ def draw_ring(library, stage, trunk_x, pitch, stage_top):
 
         nets = {"leak2": leak2, "leak1a": leak1a, "leak1b": leak1b}
         for port in straps:
-            nets[port] = port
+            if port in STAGE_PORTS:
+                nets[port] = port
         straps_here = upper if turn == 1 else lower
         edge = origin[1] + turn * stage_top
         for port, net in nets.items():
