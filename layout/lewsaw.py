@@ -566,22 +566,20 @@ def draw_ring(library, stage, trunk_x, pitch, stage_top):
     # straps 0.8 wide above and below the rows, joined at the left end
     straps = ["vss", "avdd", "dvdd", "vbn", "vbp", "vbl", "vref1", "sb"]
     # only stages 1 to 3 have leaks on vbl, so it has no lower strap
-    upper_only = {"vbl"}
-    lower_straps = [net for net in straps if net not in upper_only]
+    lower_straps = [net for net in straps if net != "vbl"]
     upper = {net: channel + stage_top + 1.2 + 1.6 * k for k, net in enumerate(straps)}
     lower = {net: -stage_top - 1.2 - 1.6 * k for k, net in enumerate(lower_straps)}
     outer_top = upper[straps[-1]] + 0.4
     outer_bottom = lower[lower_straps[-1]] - 0.4
-    strap_left = left - 1.2 - 1.0 * len(straps)
-    for k, net in enumerate(straps):
+    strap_left = left - 1.2 - 1.0 * len(lower_straps)
+    canvas.rect("met4", strap_left, upper["vbl"] - 0.4, right, upper["vbl"] + 0.4)
+    for k, net in enumerate(lower_straps):
         x = left - 1.2 - 1.0 * k
-        if net in upper_only:
-            canvas.rect("met4", strap_left, upper[net] - 0.4, right, upper[net] + 0.4)
-        else:
-            for ty in (upper[net], lower[net]):
-                canvas.rect("met4", min(strap_left, x - 0.4), ty - 0.4, right, ty + 0.4)
-                canvas.via3(x, ty)
-            canvas.rect("met3", x - 0.3, lower[net] - 0.4, x + 0.3, upper[net] + 0.4)
+        for ty in (upper[net], lower[net]):
+            canvas.rect("met4", min(strap_left, x - 0.4), ty - 0.4, right, ty + 0.4)
+            canvas.via3(x, ty)
+        canvas.rect("met3", x - 0.3, lower[net] - 0.4, x + 0.3, upper[net] + 0.4)
+    for net in straps:
         canvas.label("met4", net, right - 0.6, upper[net])
     x = left - 1.2
     for ty in shields:
