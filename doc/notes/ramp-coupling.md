@@ -21,7 +21,7 @@ whatever the stage's width. Every ramp tap has a met3 vss guard on each side
 across the channel, 1.2 um from its centre and tied to the met4 shields through
 via3, and neighbouring taps share their guard. The coupling matrix is now the
 same for every ramp (0.90 fF to the ramps one stage away, 0.43 fF two away,
-1.05 fF three away), and the wiring on every ramp is 49.83 to 49.89 fF. The
+1.05 fF three away), and the wiring on every ramp is 49.74 to 49.80 fF. The
 guards add about 4 fF to each ramp, near 3 % of the node, which lowers the
 frequency at a given current by about as much. Run: `signoff extract
 signoff/lewsaw_ring.toml lewsaw_ring`, extracted layout, capacitance only.

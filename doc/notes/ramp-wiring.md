@@ -1,10 +1,10 @@
 # Ramp wiring of the drawn ring
 
 The schematic carried 9 fF of estimated wiring on each ramp (4 fF in the ring
-and 5 fF in the stage). The extracted ring carries 49.8 to 49.9 fF on each
+and 5 fF in the stage). The extracted ring carries 49.74 to 49.80 fF on each
 ramp, close to 40 % on top of the schematic's 130 fF node. About 29 fF of it is
 inside the stages (the stage's own ramp net, 17 fF, the sense trunk of the
-stage two places on, 7.5 fF, and the prev trunk of the next stage, 4.3 fF), and
+stage two places on, 7.4 fF, and the prev trunk of the next stage, 4.3 fF), and
 about 21 fF is the channel of ramp tracks between the rows, of which 9.5 fF are
 the vss shields and tap guards.
 
@@ -16,30 +16,34 @@ the stage. Wider trunk spacing (1.2 um instead of 0.8 um) and a different ramp
 track pitch (1.0 or 2.0 um instead of 1.4 um) changed it by less than 1.5 fF.
 
 Effect: the charge time grows by as much, so the gain falls. The function bench
-at tt, 1.8 V, at its own control current, ran at 22.7 MHz on the extracted ring
-against 33.6 MHz on the schematic, with the step spread (7.03 to 7.53 ns
-against 4.72 to 5.10 ns) and the duty cycle (50.27 % against 50.43 %)
+at tt, 1.8 V, at its own control current, ran at 23.4 MHz on the extracted ring
+against 34.1 MHz on the schematic, with the step spread (6.82 to 7.31 ns
+against 4.63 to 5.06 ns) and the duty cycle (50.36 % against 50.45 %)
 unchanged. The stage bench gave f_hi as below (MHz, slowest and fastest of the
 six stages).
 
 | corner | vdd (V) | schematic | extracted |
 |---|---|---|---|
-| tt | 1.62 | 65.95 to 70.88 | 46.06 to 49.03 |
-| tt | 1.98 | 57.35 to 61.53 | 39.35 to 41.90 |
-| ss_cold | 1.62 | 66.25 to 69.70 | 45.31 to 48.11 |
-| ss_cold | 1.98 | 54.45 to 57.36 | 38.05 to 39.93 |
-| ss_hot | 1.62 | 54.49 to 58.45 | 39.83 to 42.24 |
-| ss_hot | 1.98 | 47.39 to 50.60 | 33.94 to 36.00 |
-| ff_hot | 1.62 | 64.68 to 70.54 | 45.04 to 48.33 |
-| ff_hot | 1.98 | 57.64 to 62.48 | 39.54 to 42.67 |
+| tt | 1.62 | 63.63 to 68.19 | 44.27 to 47.18 |
+| tt | 1.98 | 55.62 to 60.59 | 38.84 to 41.66 |
+| ss_cold | 1.62 | 62.93 to 66.45 | 44.35 to 46.41 |
+| ss_cold | 1.98 | 55.01 to 58.53 | 38.61 to 40.47 |
+| ss_hot | 1.62 | 54.30 to 58.68 | 38.91 to 41.46 |
+| ss_hot | 1.98 | 48.17 to 52.31 | 34.16 to 36.54 |
+| ff_hot | 1.62 | 64.06 to 68.68 | 43.92 to 47.33 |
+| ff_hot | 1.98 | 57.67 to 63.45 | 39.56 to 42.93 |
 
 Fix (open): the ramp MIM must shrink by about the added wiring to re-centre the
-gain. With the plate at 4.5 um instead of 6.5 um, and no other change, the
-extracted ring gave f_hi of 45.52 to 48.56 MHz at ss_hot, 1.98 V. The layout
-script follows the new size from the stage schematic.
+gain. The layout script follows the new size from the stage schematic. With
+the plate at 4.5 um instead of 6.5 um, and no other change, the extracted ring
+gave f_hi of 45.01 to 48.19 MHz at ss_hot, 1.98 V (42.18 to 44.86 MHz at
+5.0 um). Plates of 4.0, 4.5, 5.0 and 5.5 um pass DRC and LVS, and leave 48.4 to
+49.2 fF of wiring on every ramp with the same coupling matrix as below.
 
-Runs: `signoff sim` of the stage and function benches, each at one corner,
-through a configuration that lists lewsaw_ring and lewsaw_stage with their
-layouts and includes the bias, reference and output schematics, with and
-without `--schematic`. The schematic runs have no wiring estimates. Wiring from
-`signoff extract signoff/lewsaw_ring.toml lewsaw_ring`, capacitance only.
+Runs: `signoff sim` of the stage bench (`--at vdd=1.62,1.98`) and the function
+bench, each at one corner, on the stage with the single low-threshold pass
+switch and the vbl leak bias, through the ring and stage configurations, with
+and without `--schematic`. The schematic runs have no wiring estimates. The
+plate sizes were run on copies of the stage schematic and configuration, with
+`--only drc,lvs,pex`. Wiring from `signoff extract signoff/lewsaw_ring.toml
+lewsaw_ring`, capacitance only.
