@@ -30,8 +30,8 @@ xmcd mirror vbp inner avdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=8 ad=3.48 a
 xmco ramp vbp outer avdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 
 * ramp capacitor
-* 6.65 um square after the kit's edge bias, about 88 fF, which sets the gain
-xcn ramp vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+* 3.15 um square after the kit's edge bias, about 20 fF, beside some 50 fF of drawn ramp wiring and the devices on the ramp
+xcn ramp vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * discharge
 * empties the ramp node, about 130 fF, from avdd in about 0.3 ns at ss_cold
