@@ -31,7 +31,7 @@ pytest: setup
 
 # every configuration in turn
 # times must run in this shell, not a pipeline, to see the runs' cpu time
-signoff: setup
+signoff: setup layout
 	@echo "cores: $$(nproc)"
 	@status=0; start=$$(date +%s); \
 	for config in $(CONFIGS); do \
