@@ -32,7 +32,7 @@ xt6 pair vbn tsrc 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 
 vt6 tsrc 0 0
 xm1 mirror prev pair 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xm2 avdd vref1 pair 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xmpd inner mirror avdd avdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
+xmpd inner mirror avdd avdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 xmcd mirror vbp inner avdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
 vprev prev 0 0
 

@@ -25,7 +25,7 @@ xmpo outer mirror avdd avdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5
 
 * mirror cascodes
 * gates on vbp hold both mirror drains at the same voltage, so the ratio no longer follows the ramp
-* at ff_hot and 5 uA the diode has only 0.21 V, so the input cascode leaves saturation and the ratio still drifts
+* the diode keeps 0.19 V and its cascode 0.58 V at ff_hot and 5 uA (bias bench), both saturated
 xmcd mirror vbp inner avdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
 xmco ramp vbp outer avdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 

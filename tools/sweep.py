@@ -138,7 +138,8 @@ def crossings(jobs):
             failed.append(bench)
         body += section(f"{block.capitalize()} ({bench} bench)", command, result, out, bench)
     intro = ["# Range crossings", "",
-             "Each block's shortest bench ran on the schematic at process ss, ff, sf and fs, "
+             "Each block's shortest bench ran on the drawn ring (extracted, capacitance only) "
+             "with the bias, reference and output blocks as schematic, at process ss, ff, sf and fs, "
              "-40 and 125 C, res and cap both low or both high, and 1.62 and 1.98 V, "
              "and at tt at both temperature and supply ends (`make crossings`). "
              "Corner names give process, temperature and passives.", ""]
@@ -153,7 +154,7 @@ def states(jobs):
     command, result = simulate(config, "states", LOCKED_CORNERS, out,
                                ["--at", "pattern=1,2,3,4,5,6"], jobs)
     intro = ["# Starts from static and multi-pulse states", "",
-             "The ring ran on the schematic from each pattern forced on the six ramps "
+             "The drawn ring (extracted, capacitance only) ran from each pattern forced on the six ramps "
              "(pattern 1 to 3: ramps 1 and 4, 2 and 5, 3 and 6 high; 4: all low; 5: all high; "
              "6: two pulses three stages apart) at 5 and 50 uA and every locked corner "
              "(`make states`). The two settle_cycles and pulses in each cell are at 5 and at 50 uA, "
@@ -168,7 +169,7 @@ def mismatch(jobs, samples):
     out = os.path.join(BUILD, "mismatch")
     command, result = simulate(CONFIG, "tune", ["tt"], out, ["--samples", str(samples)], jobs)
     intro = ["# Long mismatch run", "",
-             f"The tune bench ran on the schematic at tt over {samples} mismatch samples with the "
+             f"The tune bench ran on the drawn ring (extracted, capacitance only) at tt over {samples} mismatch samples with the "
              "command's fixed seeds (`make mismatch`).", ""]
     body = section("Tuning over mismatch", command, result, out, "tune",
                    ["f_lo_mhz", "f_hi_mhz", "k_mhz_per_ua", "lin_err_pct"])

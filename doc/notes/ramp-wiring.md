@@ -33,12 +33,27 @@ six stages).
 | ff_hot | 1.62 | 64.06 to 68.68 | 43.92 to 47.33 |
 | ff_hot | 1.98 | 57.67 to 63.45 | 39.56 to 42.93 |
 
-Fix (open): the ramp MIM must shrink by about the added wiring to re-centre the
-gain. The layout script follows the new size from the stage schematic. With
-the plate at 4.5 um instead of 6.5 um, and no other change, the extracted ring
-gave f_hi of 45.01 to 48.19 MHz at ss_hot, 1.98 V (42.18 to 44.86 MHz at
-5.0 um). Plates of 4.0, 4.5, 5.0 and 5.5 um pass DRC and LVS, and leave 48.4 to
-49.2 fF of wiring on every ramp with the same coupling matrix as below.
+Fix: the ramp MIM was cut from a 6.5 um to a 3 um plate, after the charge
+mirror had moved to standard-threshold devices (see the note on the mirror's
+off current). The layout script follows the size from the stage schematic.
+The tune bench on the extracted ring (`signoff sim signoff/lewsaw.toml tune
+--samples 0`, ss_hot and ff_hot) and the stage bench (`signoff sim
+signoff/lewsaw_stage.toml stage`) gave the figures below. Plates of 4.0 and
+2.5 um were run at ss_hot and ff_hot only, and 3.0 um at all four corners.
+
+| plate (um) | lowest f(50 uA), ring | lowest f_hi, stage bench | highest f(5 uA) | worst linearity |
+|---|---|---|---|---|
+| 6.5 | 34.17 MHz | not run | 5.03 MHz | 2.06 % |
+| 4.0 | 48.48 MHz | 46.61 MHz | 7.00 MHz | 2.57 % |
+| 3.0 | 54.90 MHz (ss_hot, 1.98 V) | 52.52 MHz | 7.82 MHz (ff_hot, 1.62 V) | 2.76 % |
+| 2.5 | 57.97 MHz | 55.52 MHz | 8.23 MHz | 2.90 % |
+
+The 3 um plate leaves the ring 9.8 % above 50 MHz at 50 uA and 22 % below
+10 MHz at 5 uA in its worst corners. A smaller plate widens the top margin
+but costs linearity, which bends more as the fixed delays take a larger share
+of the step. The ramp node is now mostly wiring and device capacitance, whose
+extracted values do not follow the kit's cap corner, so the corner spread of
+the gain is smaller than on the schematic.
 
 Runs: `signoff sim` of the stage bench (`--at vdd=1.62,1.98`) and the function
 bench, each at one corner, on the stage with the single low-threshold pass
