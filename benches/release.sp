@@ -1,7 +1,6 @@
 lewsaw release of the switched tail at the top of the range
 .include $ROOT/benches/fixture.spice
 .include $ROOT/spice/lewsaw_ring.spice
-.include $ROOT/spice/lewsaw.spice
 .param itop=50u
 * periods at the lowest corner gain, about 0.9 MHz/uA
 * the first lap settles and one is measured, because a second lap repeats the first within a few picoseconds;
@@ -18,7 +17,11 @@ xsource supply gref src bench_source
 vpin src ictrl 0
 vsbn sbn 0 0
 xsb sbn sb dvdd 0 bench_inverter
-xdut avdd dvdd 0 ictrl sb out lewsaw
+* the top cell's four blocks at deck level, so the tail gates inside the drawn ring can be probed
+xbias avdd 0 ictrl fgate fgate vref1 vbn vbp vbl lewsaw_bias
+xvref avdd 0 vref1 lewsaw_vref
+xring avdd dvdd 0 vbn vbp vbl vref1 sb swb2 swb5 lewsaw_ring
+xout dvdd 0 swb2 swb5 out lewsaw_out
 cload out 0 50f
 
 * spare stage for the sense threshold
@@ -28,12 +31,12 @@ vsweep sweep 0 pwl(0 0 {3.5 * period} {vdd})
 xprobe avdd dvdd 0 0 avdd 0 dvdd 0 sweep probe_ramp probe_swb avdd avdd avdd lewsaw_stage
 
 * one pulse, ramp 1 crossing vref1 with ramp 6 held high
-.ic v(xdut.xring.ramp6)={0.85*vdd} v(xdut.xring.ramp1)={0.6*vdd}
+.ic v(xring.ramp6)={0.85*vdd} v(xring.ramp1)={0.6*vdd}
 
 .control
-save v(xdut.xring.ramp1) v(xdut.xring.ramp2) v(xdut.xring.ramp3) v(xdut.xring.ramp4) v(xdut.xring.ramp5) v(xdut.xring.ramp6)
-save v(xdut.xring.x1.tg) v(xdut.xring.x2.tg) v(xdut.xring.x3.tg) v(xdut.xring.x4.tg) v(xdut.xring.x5.tg) v(xdut.xring.x6.tg)
-save v(xdut.vbn) v(xdut.vref1) v(sweep) v(probe_swb)
+save v(xring.ramp1) v(xring.ramp2) v(xring.ramp3) v(xring.ramp4) v(xring.ramp5) v(xring.ramp6)
+save v(xring.x1.tg) v(xring.x2.tg) v(xring.x3.tg) v(xring.x4.tg) v(xring.x5.tg) v(xring.x6.tg)
+save v(vbn) v(vref1) v(sweep) v(probe_swb)
 
 let stop = 3.5 * period
 let step = period / 400
@@ -49,9 +52,15 @@ if vref2 < 0
 end
 
 * settling lap
-let vref1 = v(xdut.vref1)
-let vbn = v(xdut.vbn)
-let above1 = v(xdut.xring.ramp1) - vref1
+let vref1 = v(vref1)
+let vbn = v(vbn)
+let tg1 = v(xring.x1.tg)
+let tg2 = v(xring.x2.tg)
+let tg3 = v(xring.x3.tg)
+let tg4 = v(xring.x4.tg)
+let tg5 = v(xring.x5.tg)
+let tg6 = v(xring.x6.tg)
+let above1 = v(xring.ramp1) - vref1
 let settle = -1
 meas tran settle when above1=0 rise=2
 if settle < 0
@@ -75,9 +84,9 @@ while stage <= 6
   set stage = "$&stage"
   set late = "$&late"
   set early = "$&early"
-  let sense = v(xdut.xring.ramp{$late}) - vref2
-  let start = v(xdut.xring.ramp{$early}) - vref1
-  let gate = v(xdut.xring.x{$stage}.tg)
+  let sense = v(xring.ramp{$late}) - vref2
+  let start = v(xring.ramp{$early}) - vref1
+  let gate = tg{$stage}
   let chain = -1
   meas tran chain when sense=0 rise=1 td=$&settle
   if chain < 0

@@ -100,8 +100,8 @@ answers it and the run that covers it. Rows marked serious have a run in CI.
      - serious
      - Every frequency is taken at out, and single-ramp operation requires a
        rail-to-rail clock at out, once a ring period, with 49 to 51 % duty.
-     - Rows function_tt and function. The planted fault exchanges the latch
-       inputs and is caught by function_tt.
+     - Rows function_tt and function. The planted fault wires the latch's
+       reset input to swb2 at the top level and is caught by function_tt.
    * - R9
      - At ss, 125 C, 1.98 V with res and cap high and 50 uA the ring ran at
        about 45 MHz, because the switched tail came back on about 0.5 ns
@@ -119,8 +119,11 @@ answers it and the run that covers it. Rows marked serious have a run in CI.
        At ff_hot and 5 uA the bias copy error was +9 % and the charge
        mirror's ratio drifted in weak inversion.
      - serious
-     - The low-current excess is removed at its causes (R13) and the gain
-       is re-centred, so that each end has 5 % margin on the schematic.
+     - The low-current excess is removed at its causes: the folded bias
+       input (R13), and a standard-threshold charge mirror, whose
+       low-threshold output had leaked about 0.5 uA into the resting ramp at
+       ff_hot. The gain is then re-centred with the ramp MIM on the drawn
+       ring.
      - Rows f_lo and f_hi on the extracted ring at every corner and both
        supply ends. ``make crossings``.
    * - R11
