@@ -31,8 +31,9 @@ xcf fgate vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42
 xmf avdd fgate vbn vbn sky130_fd_pr__nfet_01v8_lvt w=320 l=0.15 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86
 * one reference unit, so the follower runs at ictrl and a released tail gate settles within 1.5 ns
 xms vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-* about 100 fF, which trims the release dip at ff_hot from 32 to 29 mV and slows the recharge by only 0.04 ns
-xcvbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* about 400 fF, which halves the dip that a released tail gate puts on vbn;
+* 1.8 pF took the start at ss_cold past 20 cycles
+xcvbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * leak bias
 * an eighth of a reference unit into 12 fingers, so one 0.5 um finger carries about 1 % of ictrl at tt

@@ -34,8 +34,9 @@ xmco ramp vbp outer avdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=4 ad=1.74 as=
 xcn ramp vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * discharge
-* empties the ramp node, about 130 fF, from avdd in about 0.3 ns at ss_cold
-xm3 ramp dis vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* w=4 because the drawn ramp node is about 95 fF with its wiring, and ramp n+2 falling
+* past vref2 starts the release of stage n
+xm3 ramp dis vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * start-up leaks, about 1 % of the charge current a unit at tt (0.6 % at ss_cold, 1.5 % at ff_hot)
 xleak2 ramp leak2 avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
@@ -43,20 +44,20 @@ xleak1a ramp leak1a avdd avdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.
 xleak1b ramp leak1b avdd avdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * reset sense
-* a low-threshold nmos as wide as the pmos puts the threshold at 0.41 to 0.47 dvdd over the corners
-* (release bench), so r is 0.65 to 0.76 and the rest window is longer
-xsn swb sense vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* a low-threshold nmos three times the pmos puts r at 0.52 to 0.70 over the corners (release bench),
+* which lengthens the rest window on the drawn ring
+xsn swb sense vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xsp swb sense dvdd dvdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* second inverter drives m3 and the switch control, about 6 fF
-xdn dis swb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdp dis swb dvdd dvdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* second inverter and switch control at twice the minimum, because their drawn wiring tripled the chain's delay
+xdn dis swb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdp dis swb dvdd dvdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * bias switch control
 * nand of dis and sb, then an inverter, so the pull-down turns on one gate after the pass gate closes
-xenn1 en dis mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xenn2 mid sb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xenp1 en dis dvdd dvdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xenp2 en sb dvdd dvdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpdn pd en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpdp pd en dvdd dvdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xenn1 en dis mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xenn2 mid sb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xenp1 en dis dvdd dvdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xenp2 en sb dvdd dvdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpdn pd en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpdp pd en dvdd dvdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends
