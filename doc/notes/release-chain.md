@@ -61,3 +61,33 @@ read 25.0 %, and bias_match at ss_cold is 0.21 % instead of 1.01 %. The
 start-up bench's worst case at ss_cold fell from 10.7 to 9.3 cycles with the
 lower r. The tt tuning run with ten mismatch samples reads at most 1.87 % of
 span instead of 2.18 %, and power at tt rose from 0.978 to 0.980 mW.
+
+## On the drawn ring
+
+Once the ring was drawn and the gain re-centred with a 3 um ramp MIM, the
+release bench on the extracted ring read 83.5 % of the window at ss_hot,
+1.62 V (2.62 ns against 3.14 ns), against 47.9 % on the schematic. A probe
+copy of the bench (stage 1, ss_hot, 1.62 V, not kept) showed where the time
+went. Ramp 3 fell past VREF2 0.84 ns after ramp 5 passed it (0.33 ns on the
+schematic), the switch opened 0.76 ns later (0.24 ns), and the gate reached
+1 % of vbn 0.91 ns after that (0.68 ns). The drawn ramp node is about 95 fF
+with its wiring, twice the schematic's, and the sense and switch-control
+nets carry their trunks, so the whole logic part of the chain ran about three
+times slower.
+
+Three changes, each run on the extracted ring at ss_hot, 1.62 V, brought it
+back:
+
+| change | release share |
+|---|---|
+| as drawn | 83.5 % |
+| sense nmos w=2 (r 0.78 to 0.71) | 77.5 % |
+| discharge switch w=4, second inverter, nand and inverter of the switch control at twice the minimum | 67.7 % |
+| 400 fF on vbn instead of 100 fF, sense nmos w=3 (r 0.52 to 0.70) | 65.2 % |
+
+A wider pass switch (w=6) gained nothing. 800 fF and 1.8 pF on vbn gave
+65.3 % and 58.0 % but slowed the start-up bench at ss_cold to 21.5 and 24.2
+cycles, over its 20. With the last set, the worst share over both supplies of
+every corner is 65.2 % at ss_hot, 1.62 V and start-up at ss_cold takes 15.7
+cycles (`signoff sim signoff/lewsaw.toml release startup` on the extracted
+ring, every locked corner).
