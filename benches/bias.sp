@@ -62,6 +62,8 @@ foreach cur 5e-6 50e-6
   let vpin_v = v(ictrl)
   let vbn_v = v(vbn)
   let nref_v = v(xdut.nref)
+  let fgate_v = v(fgate)
+  let pin_over_nref_v = v(ictrl) - v(xdut.nref)
   let tail_rest_v = v(pair)
   let leak_pct = 100*i(vleak)/i(vpin)
   let copy_err_rest_pct = 100*(i(vt6)/(2*i(vpin))-1)
@@ -69,6 +71,8 @@ foreach cur 5e-6 50e-6
   echo vpin_v = $&vpin_v
   echo vbn_v = $&vbn_v
   echo nref_v = $&nref_v
+  echo fgate_v = $&fgate_v
+  echo pin_over_nref_v = $&pin_over_nref_v
   echo tail_rest_v = $&tail_rest_v
   echo leak_pct = $&leak_pct
   echo copy_err_rest_pct = $&copy_err_rest_pct

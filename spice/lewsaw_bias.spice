@@ -2,7 +2,7 @@
 .subckt lewsaw_bias avdd vss ictrl drive fgate vref1 vbn vbp vbl
 
 * cascoded reference
-* the cascode is half of m2 at half its current, so nref sits within 10 mV of a resting tail
+* the cascode is half of m2 at about half its current, so nref sits within 11 mV of a resting tail
 xmc ictrl vref1 nref vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * 15/16 of a reference unit, because the folded sink takes the other sixteenth of the pin current
 xmr nref vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 nf=2 ad=1.0875 as=2.175 pd=8.08 ps=16.16
@@ -10,14 +10,17 @@ xmr nref vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 nf=2 ad=1.0875 as=2
 * folded input
 * the pmos turns the cascode's v_ds into its own v_sg, so the loop keeps the cascode saturated
 * and the pin sits one v_sg above nref instead of one v_gs above vbn
-* where the follower gate is higher (ss_cold, 50 uA) the pmos enters triode and the pin rides 6 mV above that gate
+* where the follower gate is higher the pmos enters triode and the pin rides a few mV above that gate;
+* at 50 uA this is so at every corner and 1.62 V, so the top of the pin range is still vbn plus the follower's v_gs
 xmp drive nref ictrl avdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-* a sixteenth of the pin current, enough to keep the pin pole (1/gm of the pmos) above the unity-gain frequency
+* a sixteenth of the pin current, which keeps the pin pole (1/gm of the pmos) above the unity-gain frequency
+* with the bench's 200 fF source; a larger source capacitance lowers the phase margin
 xmb drive vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * start-up path
 * at power-up nref floats up behind the pin and the pmos stays nearly off, so this diode carries the pin current into the filter
-* in operation it shares the sink current with the pmos, so the copy holds and the pin stays 0.3 V over nref (ff_hot, 1.98 V, 5 uA)
+* in operation it shares the sink current with the pmos, which leaves the copy alone; the pin stays 0.23 V over nref
+* at ff_hot and 5 uA, about 0.09 V more than the cascode needs
 * 2 um brings the start at ss_cold and 50 uA back to 10 cycles
 xmk ictrl ictrl drive vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -43,8 +46,8 @@ xmvn vbl vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 xmvp vbl vbl avdd avdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=12 ad=0.87 as=1.015 pd=9.48 ps=11.06
 
 * mirror cascode bias
-* apart from the leak bias, whose standard-threshold gate sits 0.2 V too low for the low-threshold mirror at ff_hot and 5 uA
-* ictrl/16 into w/l = 0.4 gives the mirror diode 0.13 V and its cascode 0.09 V there, and the output cascode 0.34 V at 50 uA
+* apart from the leak bias, whose standard-threshold gate sits 0.2 V too low for the low-threshold cascodes at ff_hot and 5 uA
+* ictrl/16 into w/l = 0.4 leaves the mirror diode 0.19 V and its cascode 0.58 V there (bias bench)
 xmcn vbp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmcp vbp vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1.25 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends
