@@ -145,7 +145,9 @@ answers it and the run that covers it. Rows marked serious have a run in CI.
      - serious
      - The bias input holds the reference drain apart from vbn, and the
        charge mirror's input cascode is biased to stay saturated at 5 uA at
-       ff_hot. The change was read by a second helper before drawing.
+       ff_hot. The changed input was read by a helper that had no part in
+       it, before the bias block is drawn. Its findings and their state are
+       in the reading review note of the bias input.
      - Rows f_lo, f_hi, tune_pin_headroom, tune_current, bias_stability and
        saving at every corner, with the copy error printed by the bias bench.
        ``make crossings``.
@@ -169,7 +171,8 @@ answers it and the run that covers it. Rows marked serious have a run in CI.
      - Each bench's maximum step follows its period, its windows are sized
        by the lowest gain over the corners, and faults aim at the shortest
        bench that catches them. No corner, sample or row is dropped.
-     - The core-minutes of the CI run, recorded in the README.
+     - ``make signoff`` prints its wall time and core-minutes, and the
+       README records them (51.3 core-minutes with the ring extracted).
    * - R17
      - A one-stage bench whose sense input the bench chooses misses the
        release chain, the vbn dip and the ramp routing, and can pass where
