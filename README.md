@@ -47,35 +47,49 @@ stages 2 and 5.
 
 ## Results
 
-Figures are from one `signoff run signoff/lewsaw.toml` on the schematic
-(transistor-level netlists with junction areas and estimated wire loads, no
-layout), worst case over the corners tt, ss_cold and ff_hot and, where the
-row names them, over avdd of 1.62 and 1.98 V. The run writes them to
-`build/signoff/lewsaw/spec/values.csv`.
+Figures are from one `make signoff` of 2026-12-25 (`signoff run` of the
+three configurations in `signoff/`). Every row of `signoff/lewsaw.toml`
+simulates the drawn ring, extracted with capacitance only, with the bias,
+reference and output blocks as schematic (transistor-level netlists with
+junction areas, no layout yet). Each figure is the worst case over the
+corners tt, ss_cold, ss_hot and ff_hot and, where the row names them, over
+avdd of 1.62 and 1.98 V. The run writes them to
+`build/signoff/NAME/spec/values.csv`.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
 | single-ramp operation, typical (function_tt) | 1 | 1 | tt | met |
 | single-ramp operation, every corner | 1 | 1 | all | met |
-| frequency at 5 uA (f_lo) | at most 10 MHz | 9.86 MHz | ff_hot, 1.62 V | met |
-| frequency at 50 uA (f_hi) | at least 50 MHz | 51.9 MHz | ss_cold, 1.98 V | met |
-| linearity | at most 3 % of span | 2.30 % | ff_hot, 1.62 V | met |
-| linearity over 10 mismatch samples | at most 3 % of span | 2.18 % | tt, sample 9 | met |
-| frequency shift, 1.62 to 1.98 V at 25 uA | at most 25 % | 17.6 % | ss_cold | met |
-| start-up cycles after a 1 us supply ramp | at most 20 | 10.7 | ss_cold, 50 uA | met |
+| frequency at 5 uA (f_lo) | at most 10 MHz | 7.31 MHz | ff_hot, 1.62 V | met |
+| frequency at 50 uA (f_hi) | at least 50 MHz | 53.1 MHz | ss_hot, 1.98 V | met |
+| linearity | at most 3 % of span | 2.68 % | ff_hot, 1.62 V | met |
+| linearity over 10 mismatch samples | at most 3 % of span | 2.27 % | tt, sample 9 | met |
+| frequency shift, 1.62 to 1.98 V at 25 uA | at most 25 % | 11.3 % | ff_hot | met |
+| start-up cycles after a 1 us supply ramp | at most 20 | 15.7 | ss_cold | met |
 | pulses once settled | 1 | 1 | all | met |
-| bias loop phase margin | at least 60 deg | 88.0 deg | tt, 50 uA | met |
-| power at 50 MHz | at most 0.9 mW | 0.978 mW | tt | missed |
-| charge-path saving against constant bias | at least 25 % | 25.6 % | tt | met |
+| bias loop phase margin | at least 60 deg | 70.6 deg | tt | met |
+| power at 50 MHz | at most 0.9 mW | 1.094 mW | tt | missed |
+| charge-path saving against constant bias | at least 25 % | 26.9 % | tt | met |
 | model against transistors | at most 2 % | | | not built |
 | jitter, cycle to cycle, estimate (stretch) | at most 10 ps | | | not built |
-| switched against constant bias at equal current (stretch) | at most 1 % | 0.15 % | tt | met |
-| pin headroom in the tuning sweep (project row) | at least 0.3 V | 0.33 V | ss_cold, 1.62 V | met |
-| pin current against request (project row) | at most 1 % | 0.66 % | ss_cold, 1.62 V | met |
+| switched against constant bias at equal current (stretch) | at most 1 % | 1.88 % | tt | missed |
+| pin headroom in the tuning sweep (project row) | at least 0.3 V | 0.312 V | ss_cold, 1.62 V | met |
+| pin current against request (project row) | at most 1 % | 0.74 % | ss_cold, 1.62 V | met |
+| tail release within two thirds of its window (project row) | at most 66.7 % | 65.2 % | ss_hot, 1.62 V | met |
+| drawn stage, a sixth of its longest step at 50 uA (`lewsaw_stage`) | at least 50 MHz | 51.2 MHz | ss_hot, 1.98 V | met |
+| drawn ring with the other blocks, single-ramp operation (`lewsaw_ring`) | 1 | 1 | all | met |
 
-The rows still missed, and every part not yet built, are listed in
-`signoff/pending` with their figures. The datasheet in `doc/datasheet.md`
-has the curves.
+Both drawn cells have no DRC error in KLayout or Magic and match their
+schematics in netgen. The stage is 1419 um2 and the ring 13900 um2, with
+about 50 fF of extracted wiring on each ramp. Each configuration's planted
+fault is caught: the output latch reset from the wrong stage fails
+function_tt, and a missing via on one ramp tap fails the ring's LVS. The
+rows still missed, and every part not yet built, are listed in
+`signoff/pending` with their figures. The long sweeps (range crossings,
+starts from static states, 50 mismatch samples) are recorded in
+`doc/sweeps/`. The datasheet in `doc/datasheet.md` has the curves.
+
+![stage layout](doc/img/stage_layout.png)
 
 ## Using it
 
@@ -89,15 +103,18 @@ each part of the specification not yet built.
 | command | what it does |
 |---|---|
 | `make` | installs the Python packages and runs the typical function bench, printing the frequency and duty cycle at out |
-| `make test` | runs the measurement tests (pytest) and the whole `signoff run signoff/lewsaw.toml`, printing the core count and wall time |
+| `make test` | prints `signoff/pending`, runs the measurement tests (pytest) and `make signoff` |
+| `make signoff` | draws the layout and runs `signoff run` on every configuration in `signoff/`, printing the wall time and core-minutes |
+| `make crossings`, `make states`, `make mismatch` | the long sweeps outside CI, recorded in `doc/sweeps/` with their core-minutes |
 | `make tables` | rebuilds the gm/ID and inverter delay tables in `tables/` from ngspice sweeps (outside CI) |
 | `make plots` | redraws the datasheet curves in `doc/img/` from the waveforms of the last `signoff run` |
 | `make layout` | draws the stage and ring GDS into `build/gds/` from the sizes in the stage schematic |
 | `make images` | draws the layout and redraws its pictures in `doc/img/` |
 
-A whole `signoff run` took 3.1 minutes of wall time and 18 core-minutes on
-8 cores (user time of the run, including the planted fault), well inside the
-budget of 60 core-minutes that keeps CI under 30 minutes on 2 cores.
+`make signoff` took 489 s of wall time and 51.3 core-minutes on 8 cores
+(CPU time of the three runs, including the planted faults and the layout
+checks), inside the budget of 60 core-minutes that keeps CI under 30 minutes
+on 2 cores.
 
 Python packages come from `requirements.txt`. ngspice and `signoff` must be
 on the PATH, and the SKY130 kit under `$PDK_ROOT`.
@@ -112,6 +129,6 @@ on the PATH, and the SKY130 kit under `$PDK_ROOT`.
 | lewsaw/ | waveform measurements run as post scripts of the benches |
 | tests/ | pytest cases on synthetic waveforms, and the planted faults |
 | tables/ | gm/ID and delay tables, generated by `make tables` |
-| tools/ | the table generator |
-| doc/ | the design review table and notes on each design failure |
+| tools/ | the table generator, the datasheet plots and the long sweeps |
+| doc/ | the datasheet, the design review table, notes on each design failure, and the sweep records |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
