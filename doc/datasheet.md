@@ -90,7 +90,7 @@ KLayout and Magic and LVS in netgen in the sign-off run.
 
 The power at 50 MHz is 22 % over its limit. The switched and constant-bias
 copies differ by 1.88 % at the same current, over the 1 % of that stretch
-row. The bias copy error is 3 to 10 % over a charge, so the gain moves with
+row. The bias copy error is 2.5 to 10 % over a charge, so the gain moves with
 corner more than the budget of the plan allowed. The ramp node is mostly
 wiring and device capacitance, whose extracted values do not follow the
 kit's cap corner. The bias, reference and output blocks have no layout, so

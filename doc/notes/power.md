@@ -41,3 +41,16 @@ keep the ranges, and power rose to 0.978 mW (same run).
 After three attempts the row stays open at 0.978 mW. Meeting it needs a
 change of the plan, such as a tail that also rests while its stage holds,
 which the design review has not seen.
+
+## Measured again on the drawn ring
+
+Design review R11 asked for power to be measured again after the bias change,
+with no further attempt. The power bench on the drawn ring (extracted, with
+the other blocks as schematic) read 1.030 mW at tt in a `make signoff` after
+the gain was re-centred, and 1.094 mW in the `make signoff` of 2026-12-25,
+after the release chain had been widened for the drawn wiring. The gain rose
+to about 1.15 MHz/uA at tt, so 50 MHz needs about 42 uA instead of about
+47 uA, but the drawn ramp and logic nets and the wider discharge switch and
+switch logic draw more from dvdd (0.11 mW at 55 uA), and the bias now carries
+the folded sink and the mirror cascode leg. The row stays on the pending list
+with this figure.
