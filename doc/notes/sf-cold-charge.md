@@ -15,8 +15,22 @@ diode branch (xmpd and xmcd) delivers no more than 64 uA there, and the rest
 of the tail current goes through m2. At ss, -40 C the same probe read 95 of
 108 uA, so the branch is near its limit there too.
 
-Tried, on the schematic at sf, -40 C, 1.62 V, with no change in m1's current:
-a standard-threshold leg for vbp (ictrl/8 into 6 um), the low-threshold leg
-with a 2.5 or 4 um long diode, and cascodes of twice the width. Standard-
-threshold cascodes stopped the ring. The cause inside the diode branch is not
-isolated yet, so the case stays on the pending list with its figures.
+A DC check of single devices at sf, -40 C shows why. The standard-threshold
+diode (pfet_01v8, w=48, l=0.5) passes only 71 uA with 1.25 V on its gate
+and 0.31 V across it (79 uA at ss, 112 uA at tt), and the low-threshold
+cascode (w=24) only 36 uA at the 0.85 V that vbp leaves it (59 uA at ss).
+In this kit both pmos types are weaker at sf than at ss at -40 C. The
+standard-threshold diode came in to stop the low-threshold mirror's off
+current at ff_hot (see the note on that), and at twice the width it is
+enough at ss but not at sf.
+
+Tried, on the schematic at sf, -40 C, 1.62 V (m1's current at mid-charge,
+of about 105 uA in the tail): as built 64 uA; a standard-threshold vbp leg
+or a 2.5 or 4 um long low-threshold leg, no change; cascodes of twice the
+width, no change; mirror at l=0.35 with cascodes of twice the width, 79 uA;
+mirror and cascodes both of twice the width, 83 uA; a vbp leg of twice the
+current into a 4 um long diode, 78 uA, with vbp down at 0.10 V. Standard-
+threshold cascodes stopped the ring. A fix needs more gate drive in the
+diode branch at 1.62 V and -40 C without bringing back the off current at
+ff_hot, for example a longer low-threshold mirror, and has not been made.
+The case stays on the pending list with its figures.
