@@ -30,7 +30,12 @@ or a 2.5 or 4 um long low-threshold leg, no change; cascodes of twice the
 width, no change; mirror at l=0.35 with cascodes of twice the width, 79 uA;
 mirror and cascodes both of twice the width, 83 uA; a vbp leg of twice the
 current into a 4 um long diode, 78 uA, with vbp down at 0.10 V. Standard-
-threshold cascodes stopped the ring. A fix needs more gate drive in the
+threshold cascodes stopped the ring. A low-threshold mirror at l=1 and twice the
+width, tried on the drawn ring at the four locked corners and at sf, -40 C,
+carried the full tail current at sf (57.8 MHz at 50 uA, 1.62 V) and cut the
+off current at ff_hot to about 0.25 uA, but its larger mirror node bent the
+tuning line to 4.8 % of span at ff_hot, 1.62 V and left 44.2 MHz at ss_hot,
+1.98 V, so it was not kept. A fix needs more gate drive in the
 diode branch at 1.62 V and -40 C without bringing back the off current at
 ff_hot, for example a longer low-threshold mirror, and has not been made.
 The case stays on the pending list with its figures.
