@@ -87,7 +87,9 @@ function_tt, and a missing via on one ramp tap fails the ring's LVS. The
 rows still missed, and every part not yet built, are listed in
 `signoff/pending` with their figures. The long sweeps (range crossings,
 starts from static states, 50 mismatch samples) are recorded in
-`doc/sweeps/`. The datasheet in `doc/datasheet.md` has the curves.
+`doc/sweeps/`. Of the crossings, only sf at -40 C and 1.62 V misses: f(50 uA)
+is 39.4 MHz and the linearity 3.25 % of span there, and the case is on the
+pending list. The datasheet in `doc/datasheet.md` has the curves.
 
 ![stage layout](doc/img/stage_layout.png)
 

@@ -88,7 +88,9 @@ KLayout and Magic and LVS in netgen in the sign-off run.
 
 ## Limitations
 
-The power at 50 MHz is 22 % over its limit. The switched and constant-bias
+The power at 50 MHz is 22 % over its limit. At sf, -40 C and 1.62 V, a crossing outside the
+four corners, the charge mirror cannot carry the full tail current, so
+f(50 uA) falls to 39.4 MHz and the linearity to 3.25 % of span. The switched and constant-bias
 copies differ by 1.88 % at the same current, over the 1 % of that stretch
 row. The bias copy error is 2.5 to 10 % over a charge, so the gain moves with
 corner more than the budget of the plan allowed. The ramp node is mostly
