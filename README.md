@@ -89,7 +89,9 @@ rows still missed, and every part not yet built, are listed in
 starts from static states, 50 mismatch samples) are recorded in
 `doc/sweeps/`. Of the crossings, only sf at -40 C and 1.62 V misses: f(50 uA)
 is 39.4 MHz and the linearity 3.25 % of span there, and the case is on the
-pending list. The datasheet in `doc/datasheet.md` has the curves.
+pending list. Every start from a static or two-pulse state settled to one
+pulse within 9.0 cycles, and the 50 mismatch samples at tt read at most
+2.38 % of span. The datasheet in `doc/datasheet.md` has the curves.
 
 ![stage layout](doc/img/stage_layout.png)
 
