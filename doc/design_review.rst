@@ -32,9 +32,9 @@ answers it and the run that covers it. Rows marked serious have a run in CI.
      - Row bias_stability and the copy error printed by the bias bench at
        every corner, 5 and 50 uA. Since the folded input of R13 the
        cascode stays saturated at ff_hot and 5 uA, but the copy error still
-       reads 2.5 to 9.9 % over a charge (bias bench, schematic), above the
-       3 % budget everywhere except ff_hot at 1.62 V. It stays open in the
-       notes.
+       reads 2.5 to 7.7 % over a charge at each corner's supply (bias bench
+       in ``make signoff`` of 2026-12-25, schematic), above the 3 % budget
+       everywhere except ff_hot at 50 uA. It stays open in the notes.
    * - R3
      - A gate recharge paid by the control current makes the switched copy
        slower than the constant-bias copy, so a saving taken at equal
@@ -49,9 +49,10 @@ answers it and the run that covers it. Rows marked serious have a run in CI.
      - Escape from the state with stages 1 and 4 high can take most of the
        20 cycles with small leaks.
      - moderate
-     - Leaks of 4, 3 and 2 % in stages 1 to 3 and VREF2 at 0.41 to 0.47 dvdd.
-     - Startup bench in CI. The starts from every static state are not
-       built yet and are listed as pending.
+     - Leaks of 4, 3 and 2 % in stages 1 to 3, and r between 0.52 and 0.70
+       (release bench).
+     - Startup bench in CI. ``make states`` on the drawn ring (2026-12-25):
+       one pulse from every static and two-pulse start, at most 9.0 cycles.
    * - R5
      - Leaks in stages 1 to 3 skew the duty cycle when the latch is driven
        from stages 1 and 4.
@@ -145,9 +146,9 @@ answers it and the run that covers it. Rows marked serious have a run in CI.
      - serious
      - The bias input holds the reference drain apart from vbn, and the
        charge mirror's input cascode is biased to stay saturated at 5 uA at
-       ff_hot. The changed input was read by a helper that had no part in
-       it, before the bias block is drawn. Its findings and their state are
-       in the reading review note of the bias input.
+       ff_hot. The changed input was reviewed by reading, apart from its
+       design, before the bias block is drawn. The findings and their state
+       are in the reading review note of the bias input.
      - Rows f_lo, f_hi, tune_pin_headroom, tune_current, bias_stability and
        saving at every corner, with the copy error printed by the bias bench.
        ``make crossings``.

@@ -12,6 +12,8 @@ BUILD = os.path.join("build", "sweeps")
 RECORD = os.path.join(ROOT, "doc", "sweeps")
 CONFIG = "signoff/lewsaw.toml"
 LOCKED_CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
+TABLE_WORDING = ("The command's tables say 'on the schematic' because the bias, reference and "
+                 "output blocks are schematic. The ring in every run is the extracted one.")
 SUPPLIES = "vdd=1.62,1.98"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -142,7 +144,7 @@ def crossings(jobs):
              "with the bias, reference and output blocks as schematic, at process ss, ff, sf and fs, "
              "-40 and 125 C, res and cap both low or both high, and 1.62 and 1.98 V, "
              "and at tt at both temperature and supply ends (`make crossings`). "
-             "Corner names give process, temperature and passives.", ""]
+             "Corner names give process, temperature and passives.", "", TABLE_WORDING, ""]
     return intro, body, failed
 
 
@@ -159,7 +161,7 @@ def states(jobs):
              "6: two pulses three stages apart) at 5 and 50 uA and every locked corner "
              "(`make states`). The two settle_cycles and pulses in each cell are at 5 and at 50 uA, "
              "counted in ring periods from the release of the forced state. A ring that has not "
-             "settled by the end of its run reads one period more than it ran.", ""]
+             "settled by the end of its run reads one period more than it ran.", "", TABLE_WORDING, ""]
     body = section("States", command, result, out, "states",
                    ["settle_cycles", "pulses", "f_mhz"])
     return intro, body, [] if result.returncode == 0 else ["states"]
@@ -170,7 +172,7 @@ def mismatch(jobs, samples):
     command, result = simulate(CONFIG, "tune", ["tt"], out, ["--samples", str(samples)], jobs)
     intro = ["# Long mismatch run", "",
              f"The tune bench ran on the drawn ring (extracted, capacitance only) at tt over {samples} mismatch samples with the "
-             "command's fixed seeds (`make mismatch`).", ""]
+             "command's fixed seeds (`make mismatch`).", "", TABLE_WORDING, ""]
     body = section("Tuning over mismatch", command, result, out, "tune",
                    ["f_lo_mhz", "f_hi_mhz", "k_mhz_per_ua", "lin_err_pct"])
     return intro, body, [] if result.returncode == 0 else ["tune"]

@@ -81,7 +81,7 @@ avdd of 1.62 and 1.98 V. The run writes them to
 
 Both drawn cells have no DRC error in KLayout or Magic and match their
 schematics in netgen. The stage is 1419 um2 and the ring 13900 um2, with
-about 50 fF of extracted wiring on each ramp. Each configuration's planted
+48.7 fF of wiring on each ramp (`signoff extract` of the ring). Each configuration's planted
 fault is caught: the output latch reset from the wrong stage fails
 function_tt, and a missing via on one ramp tap fails the ring's LVS. The
 rows still missed, and every part not yet built, are listed in
@@ -115,10 +115,11 @@ each part of the specification not yet built.
 | `make layout` | draws the stage and ring GDS into `build/gds/` from the sizes in the stage schematic |
 | `make images` | draws the layout and redraws its pictures in `doc/img/` |
 
-`make signoff` took 489 s of wall time and 51.3 core-minutes on 8 cores
-(CPU time of the three runs, including the planted faults and the layout
-checks), inside the budget of 60 core-minutes that keeps CI under 30 minutes
-on 2 cores.
+The last whole CI run (`.ci/run` in a clean clone of commit 6d3cb7d, with
+an empty HOME) passed, and its `make signoff` took 486 s of wall time and
+50.6 core-minutes on 8 cores (CPU time of the three runs, including the
+planted faults and the layout checks), inside the budget of 60 core-minutes
+that keeps CI under 30 minutes on 2 cores.
 
 Python packages come from `requirements.txt`. ngspice and `signoff` must be
 on the PATH, and the SKY130 kit under `$PDK_ROOT`.

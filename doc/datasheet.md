@@ -72,13 +72,13 @@ the clock at tt and 25 uA are in `img/waveforms.png`. Both are made by
 
 ## Layout
 
-The stage (20.1 x 70.7 um, 1419 um2) stacks its devices in rows: the
+The stage (20.1 x 70.7 um, 1419 um2; the ring is 75.3 x 184.5 um) stacks its devices in rows: the
 interdigitated 2:1 mirror and its cascodes with end dummies, the
 common-centroid pair on one source, the tail, the switch logic, and the MIM
 nearest the ramp port. The ring folds the six stages in two rows of three
 around a channel of ramp tracks, the lower row mirrored, so that every ramp
-net has the same length and neighbours (49.7 to 49.8 fF of wiring each and
-the same coupling to the others). vbn, vbp, vbl, vref1 and the supplies run
+net has the same length and neighbours (48.7 fF of wiring each, from
+`signoff extract` of the drawn ring, with the same coupling to the others). vbn, vbp, vbl, vref1 and the supplies run
 as met4 straps. Both cells are drawn by `make layout` and pass DRC in
 KLayout and Magic and LVS in netgen in the sign-off run.
 

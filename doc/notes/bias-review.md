@@ -1,10 +1,10 @@
 # Reading review of the folded bias input
 
-The folded input (see the bias input note) was read by a helper that had no
-part in it, before the ring was drawn, against the design review's R10 and
-R13 and the plan's Bias section. The reviewer ran the bias bench on the
-schematic at the four locked corners and both supplies to check the numbers
-it could not settle by reading. It found no serious fault. The loop's sign is
+The folded input (see the bias input note) was reviewed by reading, apart
+from its design, before the bias block is drawn, against the design review's
+R10 and R13 and the plan's Bias section. The bias bench was run on the
+schematic at the four locked corners and both supplies for the numbers that
+reading could not settle. The review found no serious fault. The loop's sign is
 right, there is no second rest point at power-up, the reference cascode is
 saturated at ff_hot and 5 uA (nref within 11 mV of a resting tail, 0.23 V
 across the cascode), and the pin meets avdd - 0.3 V at ss_cold, 1.62 V and

@@ -2,6 +2,8 @@
 
 Each block's shortest bench ran on the drawn ring (extracted, capacitance only) with the bias, reference and output blocks as schematic, at process ss, ff, sf and fs, -40 and 125 C, res and cap both low or both high, and 1.62 and 1.98 V, and at tt at both temperature and supply ends (`make crossings`). Corner names give process, temperature and passives.
 
+The command's tables say 'on the schematic' because the bias, reference and output blocks are schematic. The ring in every run is the extracted one.
+
 ## Ring (tune bench)
 
 Command: `signoff sim build/sweeps/crossings.toml tune --corner ss_m40c_low,ss_m40c_high,ss_125c_low,ss_125c_high,ff_m40c_low,ff_m40c_high,ff_125c_low,ff_125c_high,sf_m40c_low,sf_m40c_high,sf_125c_low,sf_125c_high,fs_m40c_low,fs_m40c_high,fs_125c_low,fs_125c_high,tt_m40c,tt_125c -j 8 --out build/sweeps/crossings_tune --at vdd=1.62,1.98 --samples 0`, exit 1.

@@ -2,6 +2,8 @@
 
 The tune bench ran on the drawn ring (extracted, capacitance only) at tt over 50 mismatch samples with the command's fixed seeds (`make mismatch`).
 
+The command's tables say 'on the schematic' because the bias, reference and output blocks are schematic. The ring in every run is the extracted one.
+
 ## Tuning over mismatch
 
 Command: `signoff sim signoff/lewsaw.toml tune --corner tt -j 4 --out build/sweeps/mismatch --samples 50`, exit 0.

@@ -2,6 +2,8 @@
 
 The drawn ring (extracted, capacitance only) ran from each pattern forced on the six ramps (pattern 1 to 3: ramps 1 and 4, 2 and 5, 3 and 6 high; 4: all low; 5: all high; 6: two pulses three stages apart) at 5 and 50 uA and every locked corner (`make states`). The two settle_cycles and pulses in each cell are at 5 and at 50 uA, counted in ring periods from the release of the forced state. A ring that has not settled by the end of its run reads one period more than it ran.
 
+The command's tables say 'on the schematic' because the bias, reference and output blocks are schematic. The ring in every run is the extracted one.
+
 ## States
 
 Command: `signoff sim build/sweeps/states.toml states --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/sweeps/states --at pattern=1,2,3,4,5,6`, exit 0.
