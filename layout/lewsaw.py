@@ -324,6 +324,14 @@ def expect(name, drain, gate, source, body):
     DRAWN.add(name)
 
 
+def ratioed(diode, output):
+    # the two sides of a ratioed pair share one finger, so they interleave in one row
+    wd, ld, nfd = SIZES[diode]
+    wo, lo, nfo = SIZES[output]
+    assert wd / nfd == wo / nfo and ld == lo and nfd % 2 == 0 and nfo % 2 == 0
+    return wd / nfd, ld, nfd, nfo
+
+
 def stage_rows():
     def single(name, body):
         w, l, nf = SIZES[name]
@@ -361,9 +369,7 @@ def stage_rows():
                   [single(name, "dvdd") for name in ("xsp", "xdp", "xenp1", "xenp2", "xpdp")],
                   "dvdd", well="dvdd")
 
-    wd, ld, nfd = SIZES["xmpd"]
-    wo, lo, nfo = SIZES["xmpo"]
-    assert wd / nfd == wo / nfo and ld == lo and nfd % 2 == 0 and nfo % 2 == 0
+    finger, ld, nfd, nfo = ratioed("xmpd", "xmpo")
     expect("xmpd", "inner", "mirror", "avdd", "avdd")
     expect("xmpo", "outer", "mirror", "avdd", "avdd")
     order = mirror_order(nfd // 2, nfo // 2)
@@ -371,12 +377,10 @@ def stage_rows():
     for unit in order:
         seq += ["mirror", "inner" if unit == "a" else "outer", "mirror", "avdd"]
     mirror = Row("mirror", "p",
-                 [Island(seq, wd / nfd, ld, dummies=True, lvt=low_threshold("xmpd", "xmpo"))],
+                 [Island(seq, finger, ld, dummies=True, lvt=low_threshold("xmpd", "xmpo"))],
                  "avdd", well="avdd")
 
-    wd, ld, nfd = SIZES["xmcd"]
-    wo, lo, nfo = SIZES["xmco"]
-    assert wd / nfd == wo / nfo and ld == lo and nfd % 2 == 0 and nfo % 2 == 0
+    finger, ld, nfd, nfo = ratioed("xmcd", "xmco")
     expect("xmcd", "mirror", "vbp", "inner", "avdd")
     expect("xmco", "ramp", "vbp", "outer", "avdd")
     # output cascodes grouped in the middle keeps the ramp's drains together
@@ -396,7 +400,7 @@ def stage_rows():
     lvt = low_threshold("xmcd", "xmco")
     # every group has its own end dummies, so no cascode finger sits at a
     # diffusion end
-    islands = [Island(seq, wd / nfd, ld, dummies=True, lvt=lvt) for seq in groups]
+    islands = [Island(seq, finger, ld, dummies=True, lvt=lvt) for seq in groups]
     cascode = Row("cascode", "p", islands, "avdd", well="avdd")
     leaks = Row("leaks", "p", [single(name, "avdd") for name in ("xleak2", "xleak1a", "xleak1b")],
                 "avdd", well="avdd")
