@@ -115,11 +115,13 @@ each part of the specification not yet built.
 | `make layout` | draws the stage and ring GDS into `build/gds/` from the sizes in the stage schematic |
 | `make images` | draws the layout and redraws its pictures in `doc/img/` |
 
-The last whole CI run (`.ci/run` in a clean clone of commit 6d3cb7d, with
-an empty HOME) passed, and its `make signoff` took 486 s of wall time and
-50.6 core-minutes on 8 cores (CPU time of the three runs, including the
+The last whole CI run (`.ci/run` in a clean clone of commit 4865a85, with
+an empty HOME) passed, and its `make signoff` took 583 s of wall time and
+58.9 core-minutes on 8 cores (CPU time of the three runs, including the
 planted faults and the layout checks), inside the budget of 60 core-minutes
-that keeps CI under 30 minutes on 2 cores.
+that keeps CI under 30 minutes on 2 cores. The same run read 50.6
+core-minutes at commit 6d3cb7d on the same machine, so the margin to the
+budget is thin and moves with the machine's load.
 
 Python packages come from `requirements.txt`. ngspice and `signoff` must be
 on the PATH, and the SKY130 kit under `$PDK_ROOT`.
