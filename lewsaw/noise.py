@@ -161,6 +161,9 @@ def group_of(name):
 def group_spectra(contributions):
     spectra = {group: np.zeros_like(contributions.frequency) for group in (*GROUPS, "source")}
     for name, density in contributions.devices.items():
+        # a kit resistor model can be marked noiseless, which would hide the divider
+        if name.startswith("onoise_r.") and not np.any(density > 0):
+            raise NoiseError(f"{contributions.path}: resistor '{name}' makes no noise")
         spectra[group_of(name)] += density
     for group in GROUPS:
         if not np.any(spectra[group] > 0):
