@@ -16,6 +16,7 @@ BENCH_BLOCKS = ("xsource",)
 SUM_TOLERANCE = 0.03
 FIT_MIN_POINTS = 6
 POLE_SLOPE = 0.05
+STEERED_MIN = 0.99
 
 # bsim flicker falls as f^-1.2 in the low-threshold nmos, which a pure 1/f term misses by about a third
 FIT_LIMIT = 0.5
@@ -25,7 +26,7 @@ FIT_LIMIT = 0.5
 FLICKER_FLOOR_HZ = 1.0
 
 CYCLES = (1, 2, 5, 10, 20, 50, 100, 200, 500, 1000, 2000, 5000, 10000)
-OFFSETS_HZ = (1e3, 1e4, 1e5, 1e6)
+OFFSETS_HZ = (1e4, 1e5, 1e6, 1e7)
 BOUND_FACTORS_DB = (5.0, 8.0)
 
 
@@ -188,12 +189,13 @@ def _fit_band(frequency, density):
 
 
 def first_pole(frequency, density):
-    """Index of the last point before the log-log slope turns down from its running maximum."""
+    """Index of the last point before the log-log slope turns down from its running maximum or rises above flat."""
     slope = np.diff(np.log(density)) / np.diff(np.log(frequency))
-    steepest = -np.inf
+    highest = -np.inf
     for index, value in enumerate(slope):
-        steepest = max(steepest, value)
-        if value < steepest - POLE_SLOPE:
+        highest = max(highest, value)
+        # a rise is the peaking of a complex pole pair, as in an underdamped bias loop
+        if value < highest - POLE_SLOPE or value > POLE_SLOPE:
             return index
     return len(frequency) - 1
 
@@ -235,6 +237,17 @@ def flicker_integral(coefficient, kernel, time, kernel_mean):
     return _trapezoid(integrand, grid) + remainder
 
 
+def sampled_cycle_to_cycle(frequency, density, charge_current, period):
+    """Cycle-to-cycle jitter from the simulated spectrum itself, over the simulated band."""
+    # log-log interpolation onto a grid that resolves the kernel's ripple at multiples of 1/period
+    grid = np.union1d(np.geomspace(frequency[0], frequency[-1], 20000),
+                      np.arange(1 / period, frequency[-1], 1 / (64 * period)))
+    grid = grid[(grid >= frequency[0]) & (grid <= frequency[-1])]
+    sampled = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(density)))
+    kernel = 4 * np.sin(math.pi * grid * period) ** 4 / (math.pi * grid) ** 2
+    return math.sqrt(_trapezoid(sampled * kernel, grid)) / charge_current
+
+
 def fractional_frequency_noise(white, flicker, charge_current):
     return lambda frequency: (white + flicker / np.asarray(frequency)) / charge_current ** 2
 
@@ -273,6 +286,11 @@ def estimate(contributions, charge_current, period, factor_db=0.0):
     carrier = 1 / period
     phase_noise = [10 * math.log10(carrier ** 2 * fractional(offset) / (2 * offset ** 2)) for offset in OFFSETS_HZ]
 
+    # cross-check that keeps what the fit leaves out above the first pole, such as a peaking bias loop;
+    # every device counts in full here, with neither the duty cycle nor the factor
+    sampled = sampled_cycle_to_cycle(contributions.frequency, sum(spectra[group] for group in GROUPS),
+                                     charge_current, period)
+
     bench_white = fits["source"].white
     return {
         "fits": fits,
@@ -283,6 +301,7 @@ def estimate(contributions, charge_current, period, factor_db=0.0):
         "per_step": per_step,
         "cycle_to_cycle": cycle_to_cycle,
         "cycle_to_cycle_white": math.sqrt(cycle_white),
+        "cycle_to_cycle_sampled": sampled,
         "accumulated": dict(zip(CYCLES, accumulated)),
         "phase_noise": dict(zip(OFFSETS_HZ, phase_noise)),
         "bench_per_step": math.sqrt(bench_white * step / 2) / charge_current,
@@ -330,6 +349,8 @@ def report(contributions, charge_current, period):
     print(f"jitter_step_bench_ps = {nominal['bench_per_step'] * 1e12:.4f}")
     print(f"jitter_c2c_white_ps = {nominal['cycle_to_cycle_white'] * 1e12:.4f}")
     print(f"jitter_c2c_ps = {nominal['cycle_to_cycle'] * 1e12:.4f}")
+    print(f"jitter_c2c_sampled_ps = {nominal['cycle_to_cycle_sampled'] * 1e12:.4f} "
+          f"(simulated spectrum from {contributions.frequency[0]:.4g} Hz, no duty weighting)")
     for result in results[1:]:
         print(f"jitter_c2c_{result['factor_db']:.0f}db_ps = {result['cycle_to_cycle'] * 1e12:.4f} "
               f"(optimistic bound)")
@@ -354,6 +375,9 @@ def main(argv=None):
     try:
         contributions = read_contributions(os.path.join(arguments.folder, "contributions.txt"))
         operating = read_operating_point(os.path.join(arguments.folder, "operating.txt"))
+        if operating.get("steered_share", 0.0) < STEERED_MIN:
+            raise NoiseError(f"the pair carries {operating.get('steered_share', 0.0):.1%} of the tail current "
+                             f"into the mirror, so the stage is not in its charge step")
         report(contributions, operating["charge_current"], 1 / arguments.frequency)
     except NoiseError as error:
         sys.stdout.flush()

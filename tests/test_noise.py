@@ -88,6 +88,14 @@ def test_white_phase_noise(tmp_path):
         assert level == pytest.approx(expected, abs=1e-4)
 
 
+def test_sampled_cycle_to_cycle_matches_white_closed_form(tmp_path):
+    path = group_file(tmp_path / "white.txt", (2e-24,), (3e-24,), (5e-24 - 1e-27,))
+    result = noise.estimate(noise.read_contributions(path), CURRENT, PERIOD)
+
+    # the band ends at 1 GHz, which leaves out about half a percent of the variance
+    assert result["cycle_to_cycle_sampled"] == pytest.approx(result["cycle_to_cycle"], rel=0.01)
+
+
 # flicker noise
 
 def test_cycle_to_cycle_flicker_integral():
