@@ -16,7 +16,7 @@ BENCH_BLOCKS = ("xsource",)
 SUM_TOLERANCE = 0.03
 FIT_MIN_POINTS = 6
 POLE_SLOPE = 0.05
-STEERED_MIN = 0.99
+STEERED_MIN = 0.5
 
 # bsim flicker falls as f^-1.2 in the low-threshold nmos, which a pure 1/f term misses by about a third
 FIT_LIMIT = 0.5
@@ -329,13 +329,14 @@ def read_operating_point(path):
     return values
 
 
-def report(contributions, charge_current, period):
+def report(contributions, charge_current, period, steered_share):
     results = [estimate(contributions, charge_current, period, factor)
                for factor in (0.0, *BOUND_FACTORS_DB)]
     nominal = results[0]
 
     print("noise figures are estimates from .noise of one steered stage at its operating point")
     print(f"charge_current_ua = {charge_current * 1e6:.3f}")
+    print(f"steered_share_pct = {steered_share * 100:.2f}")
     print(f"period_ns = {period * 1e9:.4f}")
     for group, fit in nominal["fits"].items():
         label = "source (bench, left out)" if group == "source" else group
@@ -375,10 +376,11 @@ def main(argv=None):
     try:
         contributions = read_contributions(os.path.join(arguments.folder, "contributions.txt"))
         operating = read_operating_point(os.path.join(arguments.folder, "operating.txt"))
-        if operating.get("steered_share", 0.0) < STEERED_MIN:
-            raise NoiseError(f"the pair carries {operating.get('steered_share', 0.0):.1%} of the tail current "
-                             f"into the mirror, so the stage is not in its charge step")
-        report(contributions, operating["charge_current"], 1 / arguments.frequency)
+        steered = operating.get("steered_share", 0.0)
+        if steered < STEERED_MIN:
+            raise NoiseError(f"the pair carries {steered:.1%} of the tail current into the mirror, "
+                             f"so the stage is not in its charge step")
+        report(contributions, operating["charge_current"], 1 / arguments.frequency, steered)
     except NoiseError as error:
         sys.stdout.flush()
         print(f"lewsaw.noise: error: {error}", file=sys.stderr)

@@ -21,9 +21,9 @@ xbias avdd 0 ictrl fgate fgate vref1 vbn vbp vbl lewsaw_bias
 xvref avdd 0 vref1 lewsaw_vref
 
 * stage held in its charge step
-* prev sits where a held previous ramp rests, 0.4 V above vref1, so the pair is fully steered
+* a held previous ramp rests near avdd, so prev is tied there and the pair is steered
 * the ramp is pinned at half of vref1 and its current is read through vsense
-vprev prev 0 {0.85*vdd}
+vprev prev 0 {vdd}
 x1 avdd dvdd 0 vbn vbp vref1 dvdd prev 0 ramp swb avdd avdd avdd lewsaw_stage
 vhold hold 0 {0.3125*vdd}
 vsense ramp hold 0
