@@ -53,9 +53,6 @@ class Fit:
     def corner(self):
         return self.flicker / self.white if self.white > 0 else math.inf
 
-    def density(self, frequency):
-        return self.white + self.flicker / np.asarray(frequency)
-
 
 # reading
 
@@ -324,8 +321,9 @@ def read_operating_point(path):
         if len(fields) != 2:
             raise NoiseError(f"{path}: line {number}: expected a name and a value")
         values[fields[0]] = _number(fields[1], path, number)
-    if "charge_current" not in values:
-        raise NoiseError(f"{path}: no charge_current")
+    for name in ("charge_current", "steered_share"):
+        if name not in values:
+            raise NoiseError(f"{path}: no {name}")
     return values
 
 
@@ -334,7 +332,7 @@ def report(contributions, charge_current, period, steered_share):
                for factor in (0.0, *BOUND_FACTORS_DB)]
     nominal = results[0]
 
-    print("noise figures are estimates from .noise of one steered stage at its operating point")
+    print("every noise figure below is an estimate from .noise of one steered stage at its operating point")
     print(f"charge_current_ua = {charge_current * 1e6:.3f}")
     print(f"steered_share_pct = {steered_share * 100:.2f}")
     print(f"period_ns = {period * 1e9:.4f}")
@@ -342,26 +340,26 @@ def report(contributions, charge_current, period, steered_share):
         label = "source (bench, left out)" if group == "source" else group
         print(f"group {label}: white {fit.white:.4g} A^2/Hz, flicker {fit.flicker:.4g} A^2, "
               f"corner {fit.corner / 1e3:.4g} kHz, fitted up to {fit.band_top / 1e6:.4g} MHz "
-              f"within {fit.deviation:.0%}")
-    print(f"noise_corner_khz = {nominal['corner_hz'] / 1e3:.4g}")
+              f"within {fit.deviation:.0%} (estimate)")
+    print(f"noise_corner_khz = {nominal['corner_hz'] / 1e3:.4g} (estimate)")
     print(f"flicker floor of the accumulated jitter: {FLICKER_FLOOR_HZ:g} Hz")
 
-    print(f"jitter_step_ps = {nominal['per_step'] * 1e12:.4f}")
-    print(f"jitter_step_bench_ps = {nominal['bench_per_step'] * 1e12:.4f}")
-    print(f"jitter_c2c_white_ps = {nominal['cycle_to_cycle_white'] * 1e12:.4f}")
-    print(f"jitter_c2c_ps = {nominal['cycle_to_cycle'] * 1e12:.4f}")
-    print(f"jitter_c2c_sampled_ps = {nominal['cycle_to_cycle_sampled'] * 1e12:.4f} "
-          f"(simulated spectrum from {contributions.frequency[0]:.4g} Hz, no duty weighting)")
+    print(f"jitter_step_ps = {nominal['per_step'] * 1e12:.4f} (estimate)")
+    print(f"jitter_step_bench_ps = {nominal['bench_per_step'] * 1e12:.4f} (estimate, bench source alone)")
+    print(f"jitter_c2c_white_ps = {nominal['cycle_to_cycle_white'] * 1e12:.4f} (estimate)")
+    print(f"jitter_c2c_ps = {nominal['cycle_to_cycle'] * 1e12:.4f} (estimate, factor 0 dB)")
     for result in results[1:]:
         print(f"jitter_c2c_{result['factor_db']:.0f}db_ps = {result['cycle_to_cycle'] * 1e12:.4f} "
-              f"(optimistic bound)")
+              f"(estimate, optimistic bound)")
+    print(f"jitter_c2c_sampled_ps = {nominal['cycle_to_cycle_sampled'] * 1e12:.4f} "
+          f"(estimate, simulated spectrum from {contributions.frequency[0]:.4g} Hz, no duty weighting)")
 
     for cycles in CYCLES:
         figures = "  ".join(f"{result['accumulated'][cycles] * 1e12:9.3f}" for result in results)
-        print(f"accumulated jitter after {cycles:5d} cycles, ps at 0/5/8 dB: {figures}")
+        print(f"accumulated jitter after {cycles:5d} cycles, ps at 0/5/8 dB: {figures} (estimate)")
     for offset in OFFSETS_HZ:
         figures = "  ".join(f"{result['phase_noise'][offset]:7.1f}" for result in results)
-        print(f"phase noise at {offset:8.0f} Hz, dBc/Hz at 0/5/8 dB: {figures}")
+        print(f"phase noise at {offset:8.0f} Hz, dBc/Hz at 0/5/8 dB: {figures} (estimate)")
 
 
 def build_parser():
@@ -376,7 +374,7 @@ def main(argv=None):
     try:
         contributions = read_contributions(os.path.join(arguments.folder, "contributions.txt"))
         operating = read_operating_point(os.path.join(arguments.folder, "operating.txt"))
-        steered = operating.get("steered_share", 0.0)
+        steered = operating["steered_share"]
         if steered < STEERED_MIN:
             raise NoiseError(f"the pair carries {steered:.1%} of the tail current into the mirror, "
                              f"so the stage is not in its charge step")

@@ -240,3 +240,15 @@ def test_unknown_block_raises(tmp_path):
     contributions = noise.read_contributions(write(tmp_path / "other.txt", devices))
     with pytest.raises(NoiseError, match="no known block"):
         noise.estimate(contributions, CURRENT, PERIOD)
+
+
+def test_folder_without_results_fails(tmp_path, capsys):
+    assert noise.main([str(tmp_path), "--frequency", "30.9e6"]) == 2
+    assert "cannot read" in capsys.readouterr().err
+
+
+def test_operating_point_without_steering_raises(tmp_path):
+    path = tmp_path / "operating.txt"
+    path.write_text("charge_current 2.6e-05\n")
+    with pytest.raises(NoiseError, match="steered_share"):
+        noise.read_operating_point(path)
