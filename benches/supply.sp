@@ -28,10 +28,10 @@ while run < 3
   alter vsource dc = $&level
   let half = level / 2
 
-* the pin current is trimmed to ictrl30 at each supply, so only the ring's own sensitivity is measured
+* the pin current is trimmed once to ictrl30 at each supply, so only the ring's own sensitivity is measured
   let reference = ictrl30cs
   let pass = 0
-  while pass < 3
+  while pass < 2
     alter iref dc = $&reference
 * six periods and the start at a gain down to 0.9 MHz/uA, step a two-hundredth of a period
     tran 0.15n 320n
