@@ -66,7 +66,10 @@ answers it and the run that covers it. Rows marked serious have a run in CI.
      - moderate
      - The model applies no reduction beyond the duty cycle by default and
        prints the optimistic bound beside it.
-     - Model bench, not built yet and listed as pending.
+     - Model bench (``python3 -m lewsaw.model`` in ``signoff run``), which
+       prints jitter_c2c_ps at 0 dB and jitter_c2c_5db_ps and
+       jitter_c2c_8db_ps beside it, every one labelled an estimate; pytest
+       case test_tail_flicker_takes_the_stated_factor.
    * - R7
      - An ideal control current drives the pin far above the supply during
        power-up and turns the leaks fully on.
@@ -165,7 +168,10 @@ answers it and the run that covers it. Rows marked serious have a run in CI.
      - serious
      - The model bench reads each ramp net's wiring from the extracted
        netlist and adds it to its stage run.
-     - Row model, which belongs to the model work and is listed as pending.
+     - Model bench at every corner: the drawn stage, extracted, runs with
+       the ring's ramp routing less its own and its neighbours' port wiring
+       (21.2 fF); row model, pending at 2.7 to 3.5 % with four attempts in
+       the model agreement note; pytest cases of routing in test_model.
    * - R16
      - With the extracted ring, the sign-off run grows past 60 core-minutes.
      - serious

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import os
+import re
 import sys
 
 import matplotlib
@@ -16,6 +17,7 @@ OUT = os.path.join(ROOT, "doc", "img")
 TUNE_RUNS = [("tt", 1.62), ("tt", 1.98), ("ss_cold", 1.62), ("ss_cold", 1.98),
              ("ss_hot", 1.62), ("ss_hot", 1.98), ("ff_hot", 1.62), ("ff_hot", 1.98)]
 STAGES = 6
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 
 
 def tuning_points(corner, vdd):
@@ -68,10 +70,98 @@ def waveform_plot():
     figure.savefig(os.path.join(OUT, "waveforms.png"), dpi=110)
 
 
+def read_csv(path):
+    return np.genfromtxt(path, delimiter=",", names=True)
+
+
+def model_plot():
+    """The model's tuning curve at each corner against the ring at five currents (model bench)."""
+    figure, (curve, error) = plt.subplots(1, 2, figsize=(8, 3.2))
+    for corner in CORNERS:
+        folder = os.path.join(RUN, "model", corner)
+        model = read_csv(os.path.join(folder, "model_curve.csv"))
+        ring = read_csv(os.path.join(folder, "model_ring.csv"))
+        line, = curve.plot(model["ictrl_ua"], model["f_mhz"], label=f"{corner} model")
+        curve.plot(ring["ictrl_ua"], ring["ring_mhz"], "o", markersize=4, color=line.get_color(), label=f"{corner} ring")
+        error.plot(ring["ictrl_ua"], 100 * (ring["model_mhz"] / ring["ring_mhz"] - 1), "o-", markersize=3,
+                   color=line.get_color(), label=corner)
+    curve.set_xlabel("control current (uA)")
+    curve.set_ylabel("frequency (MHz)")
+    curve.legend(fontsize=6)
+    error.axhline(2, color="gray", linestyle=":")
+    error.axhline(-2, color="gray", linestyle=":")
+    error.set_xlabel("control current (uA)")
+    error.set_ylabel("model against ring (%)")
+    error.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(os.path.join(OUT, "model.png"), dpi=110)
+
+
+def supply_points(corner):
+    """Frequency at the fixed current at each supply, from the supply bench's log."""
+    with open(os.path.join(RUN, "supply", corner, "run.log")) as file:
+        found = re.findall(r"^supply (\S+) V: f_mhz = (\S+),", file.read(), re.M)
+    if len(found) != 3:
+        raise SystemExit(f"plots: the supply bench at {corner} printed {len(found)} of 3 frequencies")
+    return np.array([[float(level), float(frequency)] for level, frequency in found])
+
+
+def supply_plot():
+    figure, axis = plt.subplots(figsize=(4.5, 3.2))
+    for corner in CORNERS:
+        points = supply_points(corner)
+        axis.plot(points[:, 0], points[:, 1], "o-", markersize=4, label=corner)
+    axis.set_xlabel("supply (V)")
+    axis.set_ylabel("frequency at out (MHz)")
+    axis.set_title("fixed control current (about 30 MHz at tt)", fontsize=8)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(os.path.join(OUT, "supply.png"), dpi=110)
+
+
+def startup_plot():
+    """Ramps and out after the 1 us supply ramp at tt, both ends of the control range (startup bench)."""
+    figure, axes = plt.subplots(2, 1, figsize=(8, 4), sharex=False)
+    for axis, index, label in zip(axes, (1, 2), ("5 uA", "50 uA")):
+        data = measure.read_wrdata(os.path.join(RUN, "startup", "tt", f"startup{index}.txt"))
+        time = 1e6 * data["time"]
+        for stage in range(1, STAGES + 1):
+            axis.plot(time, data[f"ramp{stage}"], linewidth=0.6)
+        axis.plot(time, data["out"] - 2.2, "k", linewidth=0.6)
+        axis.set_ylabel(f"{label}: ramps, out - 2.2 V", fontsize=7)
+    axes[-1].set_xlabel("time (us)")
+    figure.tight_layout()
+    figure.savefig(os.path.join(OUT, "startup.png"), dpi=90)
+
+
+def noise_plot():
+    """Estimates from the model at tt: accumulated jitter and phase noise, with the stated flicker factors."""
+    folder = os.path.join(RUN, "model", "tt")
+    jitter = read_csv(os.path.join(folder, "model_jitter.csv"))
+    phase = read_csv(os.path.join(folder, "model_phase_noise.csv"))
+    figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2))
+    for name in jitter.dtype.names[1:]:
+        left.loglog(jitter["cycles"], jitter[name], "o-", markersize=3, label=name.replace("ps_", "").replace("db", " dB"))
+    left.set_xlabel("cycles")
+    left.set_ylabel("accumulated jitter, estimate (ps rms)")
+    left.legend(fontsize=7, title="flicker reduction", title_fontsize=7)
+    for name in phase.dtype.names[1:]:
+        right.semilogx(phase["offset_hz"], phase[name], label=name.replace("dbc_", "").replace("db", " dB"))
+    right.set_xlabel("offset (Hz)")
+    right.set_ylabel("phase noise, estimate (dBc/Hz)")
+    right.legend(fontsize=7, title="flicker reduction", title_fontsize=7)
+    figure.tight_layout()
+    figure.savefig(os.path.join(OUT, "noise.png"), dpi=110)
+
+
 def main():
     os.makedirs(OUT, exist_ok=True)
     tuning_plot()
     waveform_plot()
+    model_plot()
+    supply_plot()
+    startup_plot()
+    noise_plot()
 
 
 if __name__ == "__main__":

@@ -1,7 +1,8 @@
 lewsaw model charge current, leak and thresholds at dc
 .include header.spice
+* the schematic stage comes first, so its devices keep their names
+.include schematic.spice
 .include cells.spice
-.include stage.spice
 .include fixture.spice
 .include params.spice
 
@@ -37,7 +38,8 @@ dc iref $&current_start $&current_stop $&current_step
 wrdata charge.txt i(vpin) i(vcharge) i(vleak) v(vref1) @m.xcharge.xmt.msky130_fd_pr__nfet_01v8_lvt[id]
 
 save swb_sense
-dc vsense 0 $&vdd_sweep 1m
+* 10 mV steps, between which meas interpolates: vref2 moves 6 uV from a 1 mV sweep at tt
+dc vsense 0 $&vdd_sweep 10m
 meas dc vref2 when v(swb_sense)=$&half_supply fall=1
 echo "vref2_v = $&vref2"
 .endc

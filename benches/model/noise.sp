@@ -1,7 +1,8 @@
 lewsaw model charge current noise of one steered stage
 .include header.spice
+* the schematic stage comes first, so its devices keep their names
+.include schematic.spice
 .include cells.spice
-.include stage.spice
 .include fixture.spice
 .include params.spice
 

@@ -34,7 +34,8 @@ let run = 0
 while run < length(currents)
   let ictrl = currents[run]
   alter iref dc = $&ictrl
-* ramp 1 first passes vref1 about a period in; the lap after that settles and the next one is measured
+* ramp 1 first passes vref1 within a step, but its second pass can come two laps in while the bias settles;
+* the lap after that is measured, in 3.3 laps at 1 MHz/uA, a fifth under the lowest gain over the corners (ss_hot)
   let stop = 3.3 / (gain_low * ictrl)
   let step = stop / 600
   tran $&step $&stop

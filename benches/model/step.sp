@@ -1,7 +1,8 @@
 lewsaw model step of one stage at the ring's timing
 .include header.spice
-.include cells.spice
+* the drawn stage with the ring's own ramp routing comes first
 .include stage.spice
+.include cells.spice
 .include fixture.spice
 .include params.spice
 
@@ -16,13 +17,11 @@ xsb sbn sb dvdd 0 bench_inverter
 xbias avdd 0 ictrl fgate fgate vref1 vbn vbp vbl lewsaw_bias
 xvref avdd 0 vref1 lewsaw_vref
 
-* ramps of stages n-1 and n+3, from the last estimate of the step and its slope
 * stage n starts at 5.3 steps; the previous lap sets its mirror's resting voltage
+* prev is the ramp of stage n from the last pass, moved to cross vref1 there, and
+* the ramp of stage n+3 follows the last estimate of the step and its slope
 .param origin={5.3*step}
-.param rise={vref1_estimate/slope}
-vbefore before_source 0 pwl(0 {vdd} {origin+(r-5)*step} {vdd} {origin+(r-5)*step+0.5n} 0
-+ {origin-rise} 0 {origin+(vdd-vref1_estimate)/slope} {vdd})
-rbefore before_source before 1k
+.include prev.spice
 vthird third_source 0 pwl(0 0 {origin-3*step} 0 {origin-3*step+vdd/slope} {vdd}
 + {origin+(r-1)*step} {vdd} {origin+(r-1)*step+0.5n} 0)
 rthird third_source third 1k
@@ -48,9 +47,8 @@ cwvref1 vref1 0 {wiring_vref1}
 .options reltol=1e-4
 
 .control
-save before ramp0 vref1 x0.dis vpin#branch @m.x0.xmco.msky130_fd_pr__pfet_01v8_lvt[id]
+save before ramp0 vref1 x0.dis vpin#branch
 tran $&time_step $&stop_time
-let charge = @m.x0.xmco.msky130_fd_pr__pfet_01v8_lvt[id]
 meas tran level avg v(vref1) from=$&settle to=$&stop_time
 meas tran launch when v(before)=level rise=1 td=$&settle
 meas tran cross when v(ramp0)=level rise=1 td=launch
@@ -59,16 +57,13 @@ meas tran above when v(ramp0)=$&upper rise=1 td=launch
 meas tran sensed when v(ramp0)=$&vref2 rise=1 td=launch
 meas tran released when v(x0.dis)=$&half fall=1 td=$&discharging
 meas tran pin_a avg i(vpin) from=$&settle to=$&stop_time
+wrdata ramp.txt v(ramp0)
 let window = cross - launch
 let free = launch - released
 let sense_delay = sensed - launch
-let early = launch - 0.6 * window
-meas tran charge_c integ charge from=$&early to=$&cross
-meas tran current_a avg charge from=$&below to=$&above
 let slope_v_s = (upper - lower) / (above - below)
 echo "step_s = $&window"
-echo "charge_c = $&charge_c"
-echo "plateau_a = $&current_a"
+echo "cross_s = $&cross"
 echo "slope_v_s = $&slope_v_s"
 echo "vref1_v = $&level"
 echo "rest_s = $&free"

@@ -70,8 +70,8 @@ avdd of 1.62 and 1.98 V. The run writes them to
 | bias loop phase margin | at least 60 deg | 70.6 deg | tt | met |
 | power at 50 MHz | at most 0.9 mW | 1.094 mW | tt | missed |
 | charge-path saving against constant bias | at least 25 % | 26.9 % | tt | met |
-| model against transistors | at most 2 % | | | not built |
-| jitter, cycle to cycle, estimate (stretch) | at most 10 ps | | | not built |
+| model against transistors | at most 2 % | 3.472 % | ff_hot | missed |
+| jitter, cycle to cycle, estimate (stretch) | at most 10 ps | 33.6 ps | tt | missed |
 | switched against constant bias at equal current (stretch) | at most 1 % | 1.88 % | tt | missed |
 | pin headroom in the tuning sweep (project row) | at least 0.3 V | 0.312 V | ss_cold, 1.62 V | met |
 | pin current against request (project row) | at most 1 % | 0.74 % | ss_cold, 1.62 V | met |
@@ -79,11 +79,22 @@ avdd of 1.62 and 1.98 V. The run writes them to
 | drawn stage, a sixth of its longest step at 50 uA (`lewsaw_stage`) | at least 50 MHz | 51.2 MHz | ss_hot, 1.98 V | met |
 | drawn ring with the other blocks, single-ramp operation (`lewsaw_ring`) | 1 | 1 | all | met |
 
+The model and jitter figures come from the model bench (`signoff sim
+signoff/lewsaw.toml model --corner <corner>` of 2026-12-25 on the same
+netlists): its model reads 2.653 % from the ring at tt, 2.821 % at ss_cold,
+3.445 % at ss_hot and 3.472 % at ff_hot, slow at low current, and its jitter
+figure is an estimate from .noise, with the switched tail's flicker reduced
+by the duty cycle only (33.58 ps with the 5 and 8 dB bound). The other
+figures are from `signoff run signoff/lewsaw.toml` of the same day on the
+same circuits.
+
 Both drawn cells have no DRC error in KLayout or Magic and match their
 schematics in netgen. The stage is 1419 um2 and the ring 13900 um2, with
 48.7 fF of wiring on each ramp (`signoff extract` of the ring). Each configuration's planted
 fault is caught: the output latch reset from the wrong stage fails
-function_tt, and a missing via on one ramp tap fails the ring's LVS. The
+function_tt, a folded sink in the bias block drawn ten times too long (which
+moves the model's frequency by about 5 %) fails bias_stability, and a
+missing via on one ramp tap fails the ring's LVS. The
 rows still missed, and every part not yet built, are listed in
 `signoff/pending` with their figures. The long sweeps (range crossings,
 starts from static states, 50 mismatch samples) are recorded in
@@ -107,11 +118,11 @@ each part of the specification not yet built.
 | command | what it does |
 |---|---|
 | `make` | installs the Python packages and runs the typical function bench, printing the frequency and duty cycle at out |
-| `make test` | prints `signoff/pending`, runs the measurement tests (pytest) and `make signoff` |
+| `make test` | prints `signoff/pending`, runs the pytest cases (measurements, the model's arithmetic, the noise estimate) and `make signoff` |
 | `make signoff` | draws the layout and runs `signoff run` on every configuration in `signoff/`, printing the wall time and core-minutes |
 | `make crossings`, `make states`, `make mismatch` | the long sweeps outside CI, recorded in `doc/sweeps/` with their core-minutes |
 | `make tables` | rebuilds the gm/ID and inverter delay tables in `tables/` from ngspice sweeps (outside CI) |
-| `make plots` | redraws the datasheet curves in `doc/img/` from the waveforms of the last `signoff run` |
+| `make plots` | redraws the datasheet curves in `doc/img/` from the waveforms and model records of the last `signoff run` |
 | `make layout` | draws the stage and ring GDS into `build/gds/` from the sizes in the stage schematic |
 | `make images` | draws the layout and redraws its pictures in `doc/img/` |
 
@@ -123,6 +134,11 @@ that keeps CI under 30 minutes on 2 cores. The same run read 50.6
 core-minutes at commit 6d3cb7d on the same machine, so the margin to the
 budget is thin and moves with the machine's load.
 
+The IP has no synthesised logic: the switches, inverters and latch are
+transistor-level parts of the stage and output blocks, so there is no
+OpenROAD flow and no SystemVerilog; `signoff` judges the blocks as an
+analog library.
+
 Python packages come from `requirements.txt`. ngspice and `signoff` must be
 on the PATH, and the SKY130 kit under `$PDK_ROOT`.
 
@@ -132,9 +148,9 @@ on the PATH, and the SKY130 kit under `$PDK_ROOT`.
 |---|---|
 | spice/ | one subcircuit a block: lewsaw, lewsaw_bias, lewsaw_vref, lewsaw_ring, lewsaw_stage, lewsaw_out |
 | layout/ | the gdstk script that draws the stage and ring, and the script that pictures them |
-| benches/ | plain ngspice testbenches, one a row group, and the shared bench-side source |
-| lewsaw/ | waveform measurements run as post scripts of the benches |
-| tests/ | pytest cases on synthetic waveforms, and the planted faults |
+| benches/ | plain ngspice testbenches, one a row group, the model's block decks in `benches/model/`, and the shared bench-side source |
+| lewsaw/ | waveform measurements run as post scripts of the benches, the ring model (`lewsaw.model`, the model bench) and the noise estimate (`lewsaw.noise`) |
+| tests/ | pytest cases of known answer for the measurements, the model and the noise estimate, and the planted faults |
 | tables/ | gm/ID and delay tables, generated by `make tables` |
 | tools/ | the table generator, the datasheet plots and the long sweeps |
 | doc/ | the datasheet, the design review table, notes on each design failure, and the sweep records |

@@ -7,10 +7,21 @@ duty cycle. Every tail current source in the ring is switched off while its
 stage is reset, which removes a third of the tail current and the 1/f noise
 of the source during that time.
 
-Every figure below comes from `make signoff` of 2026-12-25, which simulates
-the drawn ring, extracted with capacitance only, together with the bias,
-reference and output blocks as schematic (transistor level, junction areas
-on every MOSFET). No noise figure exists yet.
+Two kinds of run give the figures below, and each figure names its source.
+
+- Sign-off run: `signoff run signoff/lewsaw.toml` of 2026-12-25, on the
+  circuits of the commit that adds the model, which simulates the drawn
+  ring, extracted with capacitance only, together with the bias, reference
+  and output blocks as schematic (transistor level, junction areas on every
+  MOSFET). Its model bench stopped on a ring window that was too short at
+  50 uA and has since been lengthened, so the model figures come from the
+  model runs.
+- Model runs: `signoff sim signoff/lewsaw.toml model --corner <corner>` of
+  2026-12-25, one at each corner, with the bench of this commit on the same
+  netlists. The model is built from block runs (bias, reference, one drawn
+  stage among drawn neighbours with the ring's extracted routing) and held
+  to the extracted ring at five currents. Its noise and jitter figures are
+  estimates from .noise of one steered stage.
 
 ## Pins
 
@@ -34,29 +45,108 @@ on every MOSFET). No noise figure exists yet.
 
 ## Characteristics
 
-| quantity | tt, 1.8 V, 27 C | worst over the four corners | condition |
-|---|---|---|---|
-| frequency at 25 uA | 30.9 MHz | | function bench |
-| duty cycle at out | 50.2 % | 49 to 51 % in every period | function bench |
-| frequency at 5 uA | 6.97 MHz (1.62 V) | 7.31 MHz, ff_hot, 1.62 V | tune bench |
-| frequency at 50 uA | 58.7 MHz (1.62 V) | 53.1 MHz, ss_hot, 1.98 V | tune bench |
-| gain | 1.15 MHz/uA (1.62 V) | | least-squares fit, 7 currents |
-| linearity | 1.37 % of span (1.98 V) | 2.68 %, ff_hot, 1.62 V | tune bench |
-| linearity over 10 mismatch samples | 1.43 to 2.27 % of span | | tune bench |
-| frequency shift over 1.62 to 1.98 V | 9.4 % | 11.3 %, ff_hot | supply bench, 25 uA |
-| start-up after a 1 us supply ramp | 5.5 cycles | 15.7 cycles, ss_cold | startup bench, 5 and 50 uA |
-| power at 50 MHz | 1.094 mW | | power bench |
-| charge-path current saved by switched bias | 26.9 % | | saving bench |
-| switched against constant bias, same current | 1.88 % | | saving bench |
-| bias loop phase margin | 70.6 deg | 70.6 deg | bias bench, 5 and 50 uA |
-| tail release, share of its window at 50 uA | 59.4 % (1.62 V) | 65.2 %, ss_hot, 1.62 V | release bench |
+Minimum and maximum are over the four corners (tt at 1.8 V and 27 C,
+ss_cold at 1.62 V and -40 C, ss_hot and ff_hot at 1.98 V and 125 C, slow and
+fast with their res and cap) and, where the bench sweeps it, over avdd of
+1.62 and 1.98 V. Typical is tt, and where the bench runs at both supply ends it
+gives both, 1.62 V first. "Extracted" means the drawn ring, extracted, with
+the other blocks as schematic.
 
-The tuning curves at the four corners and both supply ends, with the
-deviation from each best-fit line, are in `img/tuning.png`. The six ramps and
-the clock at tt and 25 uA are in `img/waveforms.png`. Both are made by
-`make plots` (tools/plots.py) from the waveforms of the last `signoff run`.
+| quantity | min | typ | max | source, run |
+|---|---|---|---|---|
+| frequency at 25 uA | 28.70 MHz (ss_hot) | 30.92 MHz | 30.92 MHz (tt) | extracted, function bench, sign-off run |
+| duty cycle at out | 50.22 % (tt) | 50.22 % | 50.47 % (ff_hot) | extracted, function bench, sign-off run |
+| frequency at 5 uA | 5.94 MHz (ss_cold, 1.98 V) | 6.97 / 6.19 MHz | 7.31 MHz (ff_hot, 1.62 V) | extracted, tune bench, sign-off run |
+| frequency at 50 uA | 53.09 MHz (ss_hot, 1.98 V) | 58.69 / 55.70 MHz | 60.10 MHz (ff_hot, 1.62 V) | extracted, tune bench, sign-off run |
+| gain, least-squares over 7 currents | 1.045 MHz/uA (ss_hot, 1.98 V) | 1.152 / 1.103 MHz/uA | 1.175 MHz/uA (ff_hot, 1.62 V) | extracted, tune bench, sign-off run |
+| linearity, largest deviation from the fit | 1.37 % of span (tt, 1.98 V) | 2.18 / 1.37 % | 2.68 % (ff_hot, 1.62 V) | extracted, tune bench, sign-off run |
+| linearity over 10 mismatch samples, tt | 1.43 % of span | | 2.27 % | extracted, tune bench, sign-off run |
+| frequency shift over 1.62 to 1.98 V at 25 uA | 4.49 % (ss_cold) | 9.36 % | 11.16 % (ff_hot) | extracted, supply bench, sign-off run |
+| the same, from the model | 6.31 % (ss_cold) | 10.04 % | 10.62 % (ff_hot) | model runs |
+| cycles to single-ramp operation after a 1 us supply ramp, 5 and 50 uA | 2.78 (ff_hot) | 4.80 / 5.45 | 15.72 (ss_cold) | extracted, startup bench, sign-off run |
+| bias loop phase margin, 5 and 50 uA | 70.6 deg (tt) | 70.6 / 81.1 deg | 85.4 deg (ss_cold) | schematic, bias bench, sign-off run |
+| control pin headroom under avdd | 0.312 V (ss_cold, 1.62 V) | 0.476 / 0.791 V | 0.979 V (ff_hot, 1.98 V) | extracted, tune bench, sign-off run |
+| tail release, share of its window at 50 uA | 43.5 % (ss_cold, 1.98 V) | 59.4 / 45.7 % | 65.2 % (ss_hot, 1.62 V) | schematic stage, release bench, sign-off run |
+| power at 50 MHz | | 1.094 mW | | extracted, power bench, sign-off run (tt only) |
+| charge-path current saved by switched bias | | 26.9 % | | extracted, saving bench, sign-off run (tt only) |
+| switched against constant bias at the same current | | 1.88 % | | extracted, saving bench, sign-off run (tt only) |
+
+### Model
+
+The model reads like the plan's equations: f = 1 / (sum of six steps), each
+step the pair's turn-on plus Cn VREF1 / Ic, with Cn the charge current over
+the ramp's slope just below VREF1, and the steps of stages 1 to 3 shortened
+by their leaks. Every figure is from the model runs, and the deviation is the
+model against the extracted ring run by the same bench.
+
+| quantity | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| largest deviation from the ring, 5 to 50 uA (row model, at most 2 %) | 2.653 % | 2.821 % | 3.445 % | 3.472 % |
+| frequency at 5 uA | 6.49 MHz | 6.56 MHz | 6.03 MHz | 6.43 MHz |
+| frequency at 50 uA | 57.48 MHz | 53.08 MHz | 51.60 MHz | 54.43 MHz |
+| VREF1 | 1.125 V | 1.013 V | 1.238 V | 1.238 V |
+| Cn at 25 uA | 109.7 fF | 101.2 fF | 120.0 fF | 119.4 fF |
+| turn-on beyond Cn VREF1 / Ic at 25 uA | 0.88 ns | 1.63 ns | 0.69 ns | 0.37 ns |
+| leak unit, share of the charge current | 0.90 % | 0.69 % | 0.86 % | 1.17 % |
+| spread of the six steps at 25 uA | 7.4 % | 5.3 % | 7.2 % | 9.7 % |
+| clock duty cycle | 49.6 % | 49.8 % | 49.6 % | 49.5 % |
+
+The model reads slow against the ring: by 2.6 to 3.5 % at 5 and 10 uA at
+tt, ss_hot and ff_hot, where its stage run steps longer than the ring's
+unleaked stages, and by 2.8 % at 50 uA at ss_cold. The row is open, and the
+model agreement note gives the four attempts.
+
+### Noise (estimates)
+
+From .noise of one steered stage at the model's current for 30 MHz, tt
+(24.19 uA), with the shared bias and reference counted once for all six
+steps (model run at tt). The switched tail's flicker noise is reduced by the
+duty cycle only. The 5 and 8 dB columns are the optimistic bound of a 0 V
+off-gate, which the measurements do not support at such an off-voltage.
+
+| estimate | 0 dB | 5 dB | 8 dB |
+|---|---|---|---|
+| cycle-to-cycle jitter at 30 MHz | 33.59 ps rms | 33.58 ps rms | 33.58 ps rms |
+| jitter of one step | 9.66 ps rms | | |
+| accumulated jitter after 10^4 cycles | 43.9 ns rms | | |
+| phase noise at 1 MHz offset | -107.9 dBc/Hz | | |
+
+The white channel noise of the tail, pair, mirror and cascodes sets the
+cycle-to-cycle figure, so the flicker factor hardly moves it. The flicker
+noise of the shared bias, which moves every step alike, sets the
+accumulated jitter and the close-in phase noise. The stretch row asks at
+most 10 ps rms cycle to cycle, and the estimate misses it by more than
+three times.
+
+## Curves
+
+Made by `make plots` (tools/plots.py) from the sign-off run and the model
+runs above.
+
+Tuning curves at the four corners and both supply ends, with each curve's
+deviation from its best-fit line (extracted, tune bench):
 
 ![tuning](img/tuning.png)
+
+The model against the ring at each corner (model runs):
+
+![model](img/model.png)
+
+Frequency against supply at 25 uA (extracted, supply bench):
+
+![supply](img/supply.png)
+
+Start-up at tt after the 1 us supply ramp, at 5 and 50 uA (extracted,
+startup bench):
+
+![startup](img/startup.png)
+
+Accumulated jitter against cycle count and phase noise at 30 MHz, tt
+(estimates, model run at tt):
+
+![noise](img/noise.png)
+
+The six ramps and the clock at tt and 25 uA (extracted, function bench):
 
 ![waveforms](img/waveforms.png)
 
@@ -97,4 +187,8 @@ corner more than the budget of the plan allowed. The ramp node is mostly
 wiring and device capacitance, whose extracted values do not follow the
 kit's cap corner. The bias, reference and output blocks have no layout, so
 the follower's isolated p-well is not simulated with its well capacitance.
-The ring model and the noise and jitter estimates are not built yet.
+The ring model reads up to 3.5 % from the ring, over its 2 % row, and its
+cycle-to-cycle jitter estimate is over three times the 10 ps stretch row. At
+ss_cold and 1.62 V the pair leaves part of the tail current in its far side
+(the noise deck's operating point), which the noise estimate reports as the
+steered share.
