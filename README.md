@@ -47,14 +47,14 @@ stages 2 and 5.
 
 ## Results
 
-Figures are from one `make signoff` of 2026-12-25 (`signoff run` of the
-three configurations in `signoff/`). Every row of `signoff/lewsaw.toml`
-simulates the drawn ring, extracted with capacitance only, with the bias,
-reference and output blocks as schematic (transistor-level netlists with
-junction areas, no layout yet). Each figure is the worst case over the
-corners tt, ss_cold, ss_hot and ff_hot and, where the row names them, over
-avdd of 1.62 and 1.98 V. The run writes them to
-`build/signoff/NAME/spec/values.csv`.
+Figures are from the `make signoff` of the clean-clone CI run of commit
+61e555c (2026-12-25), `signoff run` of the three configurations in
+`signoff/`. Every row of `signoff/lewsaw.toml` simulates the drawn ring,
+extracted with capacitance only, with the bias, reference and output blocks
+as schematic (transistor-level netlists with junction areas, no layout
+yet). Each figure is the worst case over the corners tt, ss_cold, ss_hot
+and ff_hot and, where the row names them, over avdd of 1.62 and 1.98 V.
+The run writes them to `build/signoff/NAME/spec/values.csv`.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
@@ -64,7 +64,7 @@ avdd of 1.62 and 1.98 V. The run writes them to
 | frequency at 50 uA (f_hi) | at least 50 MHz | 53.1 MHz | ss_hot, 1.98 V | met |
 | linearity | at most 3 % of span | 2.68 % | ff_hot, 1.62 V | met |
 | linearity over 10 mismatch samples | at most 3 % of span | 2.27 % | tt, sample 9 | met |
-| frequency shift, 1.62 to 1.98 V at 25 uA | at most 25 % | 11.3 % | ff_hot | met |
+| frequency shift, 1.62 to 1.98 V at 25 uA | at most 25 % | 11.2 % | ff_hot | met |
 | start-up cycles after a 1 us supply ramp | at most 20 | 15.7 | ss_cold | met |
 | pulses once settled | 1 | 1 | all | met |
 | bias loop phase margin | at least 60 deg | 70.6 deg | tt | met |
@@ -79,14 +79,11 @@ avdd of 1.62 and 1.98 V. The run writes them to
 | drawn stage, a sixth of its longest step at 50 uA (`lewsaw_stage`) | at least 50 MHz | 51.2 MHz | ss_hot, 1.98 V | met |
 | drawn ring with the other blocks, single-ramp operation (`lewsaw_ring`) | 1 | 1 | all | met |
 
-The model and jitter figures come from the model bench (`signoff sim
-signoff/lewsaw.toml model --corner <corner>` of 2026-12-25 on the same
-netlists): its model reads 2.653 % from the ring at tt, 2.821 % at ss_cold,
-3.445 % at ss_hot and 3.472 % at ff_hot, slow at low current, and its jitter
-figure is an estimate from .noise, with the switched tail's flicker reduced
-by the duty cycle only (33.58 ps with the 5 and 8 dB bound). The other
-figures are from `signoff run signoff/lewsaw.toml` of the same day on the
-same circuits.
+The model row compares the model bench's model with the extracted ring at
+five currents. It reads 2.653 % at tt, 2.821 % at ss_cold, 3.445 % at
+ss_hot and 3.472 % at ff_hot, slow at low current. The jitter figure is an
+estimate from .noise, with the switched tail's flicker reduced by the duty
+cycle only (33.58 ps with the 5 and 8 dB bound).
 
 Both drawn cells have no DRC error in KLayout or Magic and match their
 schematics in netgen. The stage is 1419 um2 and the ring 13900 um2, with
@@ -126,13 +123,13 @@ each part of the specification not yet built.
 | `make layout` | draws the stage and ring GDS into `build/gds/` from the sizes in the stage schematic |
 | `make images` | draws the layout and redraws its pictures in `doc/img/` |
 
-The last whole CI run (`.ci/run` in a clean clone of commit 4865a85, with
-an empty HOME) passed, and its `make signoff` took 583 s of wall time and
-58.9 core-minutes on 8 cores (CPU time of the three runs, including the
-planted faults and the layout checks), inside the budget of 60 core-minutes
-that keeps CI under 30 minutes on 2 cores. The same run read 50.6
-core-minutes at commit 6d3cb7d on the same machine, so the margin to the
-budget is thin and moves with the machine's load.
+The last whole CI run (`.ci/run` in a clean clone of commit 61e555c, with
+an empty HOME) passed, and its `make signoff` took 493 s of wall time and
+50.3 core-minutes on 8 cores (CPU time of the three runs, including the
+model bench at every corner, the planted faults and the layout checks),
+inside the budget of 60 core-minutes that keeps CI under 30 minutes on 2
+cores. Earlier runs on the same machine read 50.6 to 58.9 core-minutes
+without the model bench, so the margin moves with the machine's load.
 
 The IP has no synthesised logic: the switches, inverters and latch are
 transistor-level parts of the stage and output blocks, so there is no

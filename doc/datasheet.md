@@ -7,21 +7,16 @@ duty cycle. Every tail current source in the ring is switched off while its
 stage is reset, which removes a third of the tail current and the 1/f noise
 of the source during that time.
 
-Two kinds of run give the figures below, and each figure names its source.
-
-- Sign-off run: `signoff run signoff/lewsaw.toml` of 2026-12-25, on the
-  circuits of the commit that adds the model, which simulates the drawn
-  ring, extracted with capacitance only, together with the bias, reference
-  and output blocks as schematic (transistor level, junction areas on every
-  MOSFET). Its model bench stopped on a ring window that was too short at
-  50 uA and has since been lengthened, so the model figures come from the
-  model runs.
-- Model runs: `signoff sim signoff/lewsaw.toml model --corner <corner>` of
-  2026-12-25, one at each corner, with the bench of this commit on the same
-  netlists. The model is built from block runs (bias, reference, one drawn
-  stage among drawn neighbours with the ring's extracted routing) and held
-  to the extracted ring at five currents. Its noise and jitter figures are
-  estimates from .noise of one steered stage.
+Every figure below comes from one sign-off run, the `make signoff` of the
+clean-clone CI run of commit 61e555c (2026-12-25). It simulates the drawn
+ring, extracted with capacitance only, together with the bias, reference
+and output blocks as schematic (transistor level, junction areas on every
+MOSFET). Its model bench builds the model from block runs (bias, reference,
+one drawn stage among drawn neighbours with the ring's extracted routing)
+at each corner and holds it to the extracted ring at five currents. The
+noise and jitter figures are estimates from .noise of one steered stage.
+Each figure names its bench and whether it is extracted, schematic or
+model.
 
 ## Pins
 
@@ -62,7 +57,7 @@ the other blocks as schematic.
 | linearity, largest deviation from the fit | 1.37 % of span (tt, 1.98 V) | 2.18 / 1.37 % | 2.68 % (ff_hot, 1.62 V) | extracted, tune bench, sign-off run |
 | linearity over 10 mismatch samples, tt | 1.43 % of span | | 2.27 % | extracted, tune bench, sign-off run |
 | frequency shift over 1.62 to 1.98 V at 25 uA | 4.49 % (ss_cold) | 9.36 % | 11.16 % (ff_hot) | extracted, supply bench, sign-off run |
-| the same, from the model | 6.31 % (ss_cold) | 10.04 % | 10.62 % (ff_hot) | model runs |
+| the same, from the model | 6.31 % (ss_cold) | 10.04 % | 10.62 % (ff_hot) | model, model bench, sign-off run |
 | cycles to single-ramp operation after a 1 us supply ramp, 5 and 50 uA | 2.78 (ff_hot) | 4.80 / 5.45 | 15.72 (ss_cold) | extracted, startup bench, sign-off run |
 | bias loop phase margin, 5 and 50 uA | 70.6 deg (tt) | 70.6 / 81.1 deg | 85.4 deg (ss_cold) | schematic, bias bench, sign-off run |
 | control pin headroom under avdd | 0.312 V (ss_cold, 1.62 V) | 0.476 / 0.791 V | 0.979 V (ff_hot, 1.98 V) | extracted, tune bench, sign-off run |
@@ -76,8 +71,9 @@ the other blocks as schematic.
 The model reads like the plan's equations: f = 1 / (sum of six steps), each
 step the pair's turn-on plus Cn VREF1 / Ic, with Cn the charge current over
 the ramp's slope just below VREF1, and the steps of stages 1 to 3 shortened
-by their leaks. Every figure is from the model runs, and the deviation is the
-model against the extracted ring run by the same bench.
+by their leaks. Every figure is from the model bench of the sign-off run,
+and the deviation is the model against the extracted ring run by the same
+bench.
 
 | quantity | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -100,7 +96,7 @@ model agreement note gives the four attempts.
 
 From .noise of one steered stage at the model's current for 30 MHz, tt
 (24.19 uA), with the shared bias and reference counted once for all six
-steps (model run at tt). The switched tail's flicker noise is reduced by the
+steps (model bench at tt, sign-off run). The switched tail's flicker noise is reduced by the
 duty cycle only. The 5 and 8 dB columns are the optimistic bound of a 0 V
 off-gate, which the measurements do not support at such an off-voltage.
 
@@ -120,15 +116,15 @@ three times.
 
 ## Curves
 
-Made by `make plots` (tools/plots.py) from the sign-off run and the model
-runs above.
+Made by `make plots` (tools/plots.py) from runs of the benches of the same
+commit in the working tree, whose figures equal those of the sign-off run.
 
 Tuning curves at the four corners and both supply ends, with each curve's
 deviation from its best-fit line (extracted, tune bench):
 
 ![tuning](img/tuning.png)
 
-The model against the ring at each corner (model runs):
+The model against the ring at each corner (model bench):
 
 ![model](img/model.png)
 
@@ -142,7 +138,7 @@ startup bench):
 ![startup](img/startup.png)
 
 Accumulated jitter against cycle count and phase noise at 30 MHz, tt
-(estimates, model run at tt):
+(estimates, model bench at tt):
 
 ![noise](img/noise.png)
 
