@@ -40,19 +40,25 @@ def column_name(token):
     return name
 
 
-def read_wrdata(path):
-    path = resolve_path(path)
+def text_rows(path, error):
+    """The numbered lines of a text file that are not blank, split into fields, or error raised."""
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot read: {error.strerror}") from None
+    except OSError as problem:
+        raise error(f"{path}: cannot read: {problem.strerror}") from None
     except UnicodeDecodeError:
-        raise MeasureError(f"{path}: not a text file") from None
+        raise error(f"{path}: not a text file") from None
 
     rows = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
     if not rows:
-        raise MeasureError(f"{path}: empty file")
+        raise error(f"{path}: empty file")
+    return rows
+
+
+def read_wrdata(path):
+    path = resolve_path(path)
+    rows = text_rows(path, MeasureError)
 
     header_number, header = rows[0]
     names = [column_name(token) for token in header]

@@ -6,6 +6,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from lewsaw.measure import text_rows
+
 STAGES = 6
 GROUPS = ("tail", "stage", "shared")
 STAGE_INSTANCE = "x1"
@@ -72,17 +74,7 @@ def _is_component(name, names):
 
 def read_contributions(path):
     """Output noise spectra of an ngspice .noise run (wrdata of its noise1 plot), as A^2/Hz."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise NoiseError(f"{path}: cannot read: {error.strerror}") from None
-    except UnicodeDecodeError:
-        raise NoiseError(f"{path}: not a text file") from None
-
-    rows = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
-    if not rows:
-        raise NoiseError(f"{path}: empty file")
+    rows = text_rows(path, NoiseError)
     header_number, names = rows[0]
     if names[0] != "frequency":
         raise NoiseError(f"{path}: line {header_number}: first column is '{names[0]}', not frequency")
@@ -308,16 +300,8 @@ def estimate(contributions, charge_current, period, factor_db=0.0):
 # report
 
 def read_operating_point(path):
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise NoiseError(f"{path}: cannot read: {error.strerror}") from None
     values = {}
-    for number, line in enumerate(lines, 1):
-        fields = line.split()
-        if not fields:
-            continue
+    for number, fields in text_rows(path, NoiseError):
         if len(fields) != 2:
             raise NoiseError(f"{path}: line {number}: expected a name and a value")
         values[fields[0]] = _number(fields[1], path, number)

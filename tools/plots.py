@@ -27,6 +27,13 @@ def tuning_points(corner, vdd):
     return currents, frequencies
 
 
+def deviation_axis(axis, limit, label):
+    axis.axhline(limit, color="gray", linestyle=":")
+    axis.axhline(-limit, color="gray", linestyle=":")
+    axis.set_xlabel("control current (uA)")
+    axis.set_ylabel(label)
+
+
 def tuning_plot():
     figure, (curve, error) = plt.subplots(1, 2, figsize=(8, 3.2))
     for corner, vdd in TUNE_RUNS:
@@ -43,10 +50,7 @@ def tuning_plot():
     curve.set_xlabel("control current (uA)")
     curve.set_ylabel("frequency at out (MHz)")
     curve.legend(fontsize=7)
-    error.axhline(3, color="gray", linestyle=":")
-    error.axhline(-3, color="gray", linestyle=":")
-    error.set_xlabel("control current (uA)")
-    error.set_ylabel("deviation from fit (% of span)")
+    deviation_axis(error, 3, "deviation from fit (% of span)")
     figure.tight_layout()
     figure.savefig(os.path.join(OUT, "tuning.png"), dpi=110)
 
@@ -88,10 +92,7 @@ def model_plot():
     curve.set_xlabel("control current (uA)")
     curve.set_ylabel("frequency (MHz)")
     curve.legend(fontsize=6)
-    error.axhline(2, color="gray", linestyle=":")
-    error.axhline(-2, color="gray", linestyle=":")
-    error.set_xlabel("control current (uA)")
-    error.set_ylabel("model against ring (%)")
+    deviation_axis(error, 2, "model against ring (%)")
     error.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(os.path.join(OUT, "model.png"), dpi=110)

@@ -38,7 +38,8 @@ which ran the stage deck alone at tt:
    late at 20 uA, so the fixed ramp of stage n+3 reset it before it had
    launched stage n+2. The change was reverted.
 
-A hand run of the ring at tt and 5 uA, with every ramp saved, placed the
+A hand run of the model bench's ring deck (extracted ring, ngspice, 2026-12-25)
+at tt and 5 uA, with every ramp saved, placed the
 low-current error in the step and not in the leak. Its second lap stepped
 23.82, 24.44, 24.82, 25.70, 25.68 and 25.72 ns in stages 1 to 6, and the
 fourth and fifth laps gave the period of the second within 0.02 %, so the
@@ -74,11 +75,11 @@ ground.
 Two smaller findings that the bench keeps:
 
 - The ring's first lap after its start reads 0.9 to 1.4 % slower than the
-  later ones (hand run at tt, 5 to 50 uA), so the bench measures the lap
+  later ones (hand runs of the ring deck, extracted, at tt, 5 to 50 uA), so the bench measures the lap
   after it. Its second crossing of VREF1 can come two laps in at 50 uA
   (ss_cold and ss_hot), so the window stays at 3.3 laps at 1 MHz/uA: a
   window of 3.3 laps at 1.2 MHz/uA lost the third crossing at 50 uA at
-  ss_cold and ss_hot (model bench, 2026-12-25).
+  ss_cold and ss_hot (model bench, extracted ring, 2026-12-25).
 - Stage runs at 70 and 100 points a step read within 0.04 % of one at
   150 points at 5, 20 and 50 uA (reltol 1e-4 in each), so the bench takes
   80. At the default reltol and 80 points the step at 5 uA moved by 1.5 %,
