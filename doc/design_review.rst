@@ -179,9 +179,9 @@ answers it and the run that covers it. Rows marked serious have a run in CI.
        by the lowest gain over the corners, and faults aim at the shortest
        bench that catches them. No corner, sample or row is dropped.
      - ``make signoff`` prints its wall time and core-minutes, and the
-       README records them (50.3 core-minutes in the clean-clone CI run
-       of commit 61e555c, with the ring extracted and the model bench at
-       every corner). The model's fault reruns only the bias bench, a few
+       README records them (49.2 and 50.3 core-minutes in the clean-clone
+       CI runs of commits 9dcf9b4 and 61e555c, with the ring extracted and
+       the model bench at every corner). The model's fault reruns only the bias bench, a few
        seconds a corner.
    * - R17
      - A one-stage bench whose sense input the bench chooses misses the

@@ -123,12 +123,13 @@ each part of the specification not yet built.
 | `make layout` | draws the stage and ring GDS into `build/gds/` from the sizes in the stage schematic |
 | `make images` | draws the layout and redraws its pictures in `doc/img/` |
 
-The last whole CI run (`.ci/run` in a clean clone of commit 61e555c, with
-an empty HOME) passed, and its `make signoff` took 493 s of wall time and
-50.3 core-minutes on 8 cores (CPU time of the three runs, including the
+The last whole CI run (`.ci/run` in a clean clone of commit 9dcf9b4, with
+an empty HOME) passed, and its `make signoff` took 467 s of wall time and
+49.2 core-minutes on 8 cores (CPU time of the three runs, including the
 model bench at every corner, the planted faults and the layout checks),
 inside the budget of 60 core-minutes that keeps CI under 30 minutes on 2
-cores. Earlier runs on the same machine read 50.6 to 58.9 core-minutes
+cores. The run of commit 61e555c read 493 s and 50.3 core-minutes, with the
+same figures. Earlier runs on the same machine read 50.6 to 58.9 core-minutes
 without the model bench, so the margin moves with the machine's load.
 
 The IP has no synthesised logic: the switches, inverters and latch are
