@@ -19,26 +19,30 @@ xvref avdd 0 vref1 lewsaw_vref
 
 * five tails on a held drain
 vdrain drain 0 0.4
-xt1 drain tg 0 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xt2 drain vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xt3 drain vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xt4 drain vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xt5 drain vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xt1 drain tg 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xt2 drain vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xt3 drain vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xt4 drain vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xt5 drain vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 cwvbn vbn 0 15f
 
-* sixth tail under a replica of the pair and the cascoded mirror diode
+* sixth tail under a replica of the pair and the cascoded 1:1 mirror
 * prev sweeps the charge from vref1 to avdd - 0.2 V, and its mean stands in for the time average of a linear ramp
-xt6 pair vbn tsrc 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xt6 pair vbn tsrc 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 vt6 tsrc 0 0
-xm1 mirror prev pair 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xm2 avdd vref1 pair 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xmpd inner mirror avdd avdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-xmcd mirror vbp inner avdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
+vm1 mirror m1drain 0
+xm1 m1drain prev pair 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
+xm2 avdd vref1 pair 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
+xmpd inner mirror avdd avdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xmcd mirror vbp inner avdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+xmpo outer mirror avdd avdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xmco ramp vbp outer avdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 vprev prev 0 0
+vramp ramp 0 0
 
 * switch of the first tail gate
 * held at 0 V from 5 ns for 3.8 ns, a third of an 87 MHz period, and released at 8.85 ns
-xpassn vbn en tg 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpassn vbn en tg 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpull tg pd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cwtg tg 0 2f
 ven en 0 pulse({vdd} 0 5n 50p 50p 3.8n 1)
@@ -66,7 +70,7 @@ foreach cur 5e-6 50e-6
   let pin_over_nref_v = v(ictrl) - v(xdut.nref)
   let tail_rest_v = v(pair)
   let leak_pct = 100*i(vleak)/i(vpin)
-  let copy_err_rest_pct = 100*(i(vt6)/(2*i(vpin))-1)
+  let copy_err_rest_pct = 100*(i(vt6)/i(vpin)-1)
   echo ictrl_ua = $&ictrl_ua
   echo vpin_v = $&vpin_v
   echo vbn_v = $&vbn_v
@@ -77,27 +81,40 @@ foreach cur 5e-6 50e-6
   echo leak_pct = $&leak_pct
   echo copy_err_rest_pct = $&copy_err_rest_pct
 
+  * mirror off current into a resting ramp, pair steered away
+  let mirror_off_na = 1e9*i(vramp)
+  let mirror_off_pct = 100*i(vramp)/i(vpin)
+  echo mirror_off_na = $&mirror_off_na
+  echo mirror_off_pct = $&mirror_off_pct
+
   * copy error averaged over the charge
   let prev_start = v(vref1)
   let prev_stop = vddcs-0.2
   dc vprev $&prev_start $&prev_stop 0.01
-  let cerr_charge = 100*(i(vt6)/(2*i(vpin))-1)
+  let cerr_charge = 100*(i(vt6)/i(vpin)-1)
   let copy_err_charge_pct = mean(cerr_charge)
   echo copy_err_charge_pct = $&copy_err_charge_pct
 
-  * charge mirror input, fully steered
+  * mid-charge: prev clipped near avdd, ramp halfway to vref1
   let prev_full = vddcs-0.2
+  let ramp_mid = v(vref1)/2
   alter vprev dc=$&prev_full
+  alter vramp dc=$&ramp_mid
   op
   let mirror_diode_v = v(avdd)-v(inner)
   let mirror_cascode_v = v(inner)-v(mirror)
+  let m1_share_pct = 100*i(vm1)/i(vt6)
+  let charge_copy_pct = 100*(i(vramp)/i(vpin)-1)
   echo mirror_diode_v = $&mirror_diode_v
   echo mirror_cascode_v = $&mirror_cascode_v
+  echo m1_share_pct = $&m1_share_pct
+  echo charge_copy_pct = $&charge_copy_pct
   alter vprev dc=0
+  alter vramp dc=0
 
   * copy error over the tail drain window
   dc vdrain 0.2 0.7 0.01
-  let cerr = 100*(-i(vdrain)/(10*i(vpin))-1)
+  let cerr = 100*(-i(vdrain)/(5*i(vpin))-1)
   meas dc cerr_max max cerr
   meas dc cerr_min min cerr
   let copy_err_pct = cerr_max

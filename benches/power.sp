@@ -1,7 +1,6 @@
 lewsaw power at 50 MHz
 .include $ROOT/benches/fixture.spice
 .include $ROOT/spice/lewsaw_ring.spice
-.include $ROOT/spice/lewsaw.spice
 .csparam vddcs={vdd}
 
 vavdd avdd 0 {vdd}
@@ -10,31 +9,65 @@ vsource supply 0 {vdd}
 iref gref 0 40u
 xsource supply gref src bench_source
 vpin src ictrl 0
+* the mode inverter has a supply of its own, so dvdd carries the IP alone
+vmode mode 0 {vdd}
 vsbn sbn 0 0
-xsb sbn sb dvdd 0 bench_inverter
-xdut avdd dvdd 0 ictrl sb out lewsaw
+xsb sbn sb mode 0 bench_inverter
+
+* the top cell's four blocks, each avdd through its own ammeter
+vring avdd ring_avdd 0
+vbias avdd bias_avdd 0
+vdivider avdd divider_avdd 0
+xbias bias_avdd 0 ictrl fgate fgate vref1 vbn vbp vbl lewsaw_bias
+xvref divider_avdd 0 vref1 lewsaw_vref
+xring ring_avdd dvdd 0 vbn vbp vbl vref1 sb swb2 swb5 lewsaw_ring
+xout dvdd 0 swb2 swb5 out lewsaw_out
 cload out 0 50f
 
-.ic v(xdut.xring.ramp6)={0.85*vdd} v(xdut.xring.ramp1)={0.6*vdd}
+.ic v(xring.ramp6)={0.85*vdd} v(xring.ramp1)={0.6*vdd}
 
 .control
-compose currents values 35u 45u 55u
+* 32 to 52 uA brackets 50 MHz for gains from 1.0 to 1.5 MHz/uA
+compose currents values 32u 42u 52u
 let frequency = vector(3)
 let power = vector(3)
+let power_ring = vector(3)
+let power_bias = vector(3)
+let power_divider = vector(3)
+let power_dvdd = vector(3)
+let power_pin = vector(3)
 let half = vddcs / 2
 let run = 0
 while run < 3
-  let ictrl = currents[run]
-  alter iref dc = $&ictrl
-  tran 0.1n 300n
+  let request = currents[run]
+  alter iref dc = $&request
+
+* window and step from the lowest corner gain, about 0.9 MHz/uA
+  let period = 1 / (0.9e12 * request)
+  let step = period / 300
+  let finish = 6.5 * period
+  tran $&step $&finish
   meas tran start when v(out)=$&half rise=2
   meas tran stop when v(out)=$&half rise=6
   meas tran avdd_current avg i(vavdd) from=$&start to=$&stop
   meas tran dvdd_current avg i(vdvdd) from=$&start to=$&stop
   meas tran pin_current avg i(vpin) from=$&start to=$&stop
+  meas tran ring_current avg i(vring) from=$&start to=$&stop
+  meas tran bias_current avg i(vbias) from=$&start to=$&stop
+  meas tran divider_current avg i(vdivider) from=$&start to=$&stop
   let frequency[run] = 4 / (stop - start)
+
 * avdd, dvdd and the control current, all counted at the supply
   let power[run] = vddcs * (pin_current - avdd_current - dvdd_current)
+  let power_ring[run] = vddcs * ring_current
+  let power_bias[run] = vddcs * bias_current
+  let power_divider[run] = vddcs * divider_current
+  let power_dvdd[run] = -vddcs * dvdd_current
+  let power_pin[run] = vddcs * pin_current
+  let f_run_mhz = frequency[run] / 1e6
+  let i_run_ua = request * 1e6
+  let p_run_mw = power[run] * 1e3
+  echo "run at $&i_run_ua uA: $&f_run_mhz MHz, $&p_run_mw mW"
   let run = run + 1
 end
 
@@ -44,18 +77,27 @@ let found = 0
 while run < 2
   if frequency[run] <= 50e6
     if frequency[run + 1] >= 50e6
+      let low = run
       let weight = (50e6 - frequency[run]) / (frequency[run + 1] - frequency[run])
-      let p_mw = 1e3 * (power[run] + weight * (power[run + 1] - power[run]))
       let found = 1
     end
   end
   let run = run + 1
 end
-let f_low_mhz = frequency[0] / 1e6
-let f_high_mhz = frequency[2] / 1e6
-echo "bracket f_low_mhz = $&f_low_mhz, f_high_mhz = $&f_high_mhz"
 if found = 1
+  let high = low + 1
+  let p_mw = 1e3 * (power[low] + weight * (power[high] - power[low]))
+  let p_ring_mw = 1e3 * (power_ring[low] + weight * (power_ring[high] - power_ring[low]))
+  let p_bias_mw = 1e3 * (power_bias[low] + weight * (power_bias[high] - power_bias[low]))
+  let p_divider_mw = 1e3 * (power_divider[low] + weight * (power_divider[high] - power_divider[low]))
+  let p_dvdd_mw = 1e3 * (power_dvdd[low] + weight * (power_dvdd[high] - power_dvdd[low]))
+  let p_pin_mw = 1e3 * (power_pin[low] + weight * (power_pin[high] - power_pin[low]))
   echo "p_mw = $&p_mw"
+  echo "p_ring_mw = $&p_ring_mw"
+  echo "p_bias_mw = $&p_bias_mw"
+  echo "p_divider_mw = $&p_divider_mw"
+  echo "p_dvdd_mw = $&p_dvdd_mw"
+  echo "p_pin_mw = $&p_pin_mw"
 else
   echo "50 MHz is outside the bracket, no power figure"
 end

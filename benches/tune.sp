@@ -27,10 +27,11 @@ let run = 0
 while run < length(currents)
   let ictrl = currents[run]
   alter iref dc = $&ictrl
-* at least seven periods for a gain down to 1 MHz/uA, the first one for settling
+* five periods for a gain down to 1 MHz/uA: up to one before the first edge of out,
+* one for settling and three measured
 * the step follows the period, about a two-hundredth of it at that gain
-  let stop = 7 / (1e12 * ictrl)
-  let step = stop / 1400
+  let stop = 5 / (1e12 * ictrl)
+  let step = stop / 1000
   tran $&step $&stop
   let ramp1 = v(xdut.xring.ramp1)
   let ramp2 = v(xdut.xring.ramp2)

@@ -23,7 +23,7 @@ GUESS_CN = 100e-15
 SHARED_NETS = ("vbn", "vbp", "vbl", "vref1")
 # ports of neighbouring stages that the ring joins to a stage's net; the step run holds them as drawn stages
 JOINED_PORTS = {"ramp": ("prev", "sense")}
-DECKS = ("step", "charge", "supply", "ring", "noise")
+DECKS = ("step", "charge", "supply", "ring", "noise", "mim")
 JITTER_HZ = 30e6
 PHASE_OFFSETS_HZ = np.logspace(3, 7, 41)
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|\bfailed!|no such vector", re.I | re.M)
@@ -89,6 +89,17 @@ def routed_stage(stage, extra):
         raise ModelError(f"ring nets {', '.join(unknown)} are not in the drawn stage")
     added = [f"cring_{net} {net} vss {value:.6g}" for net, value in sorted(extra.items()) if value > 0]
     return "\n".join(lines[:-1] + added + lines[-1:]) + "\n"
+
+
+def mim_size(stage):
+    """Width and length of the drawn stage's ramp capacitor, um."""
+    found = re.findall(r"^\s*x\S*\s+\S+\s+\S+\s+sky130_fd_pr__cap_mim_m3_1\b(.*)$", stage, re.M | re.I)
+    if len(found) != 1:
+        raise ModelError(f"the drawn stage has {len(found)} ramp capacitors, one expected")
+    sizes = dict(re.findall(r"\b([wl])\s*=\s*(\S+)", found[0].lower()))
+    if set(sizes) != {"w", "l"}:
+        raise ModelError(f"the ramp capacitor has no width or length: {found[0].strip()!r}")
+    return spice_number(sizes["w"]), spice_number(sizes["l"])
 
 
 def spice_number(text):
@@ -348,6 +359,11 @@ def run_noise(simulator, vdd, ictrl):
     return contributions, operating["charge_current"]
 
 
+def run_mim(simulator, width, length):
+    """The ramp capacitor alone at the corner, F."""
+    return simulator.run("mim", {"mim_w": width, "mim_l": length}, {}, expect=("mim_f",))["mim_f"]
+
+
 def error_pct(model, measured):
     return 100 * np.max(np.abs(model / measured - 1))
 
@@ -387,7 +403,11 @@ def bench():
     print(f"routing_ff = {1e15 * extra['ramp']:.2f}")
     print(f"vref1_v = {block.vref1:.4f}")
     print(f"vref2_ratio = {ratio:.3f}")
-    print(f"cn_ff = {1e15 * ring.node_capacitance(25e-6):.1f}")
+    cn = ring.node_capacitance(25e-6)
+    mim = run_mim(simulator, *mim_size(subcircuit(netlist, "lewsaw_stage")))
+    print(f"cn_ff = {1e15 * cn:.1f}")
+    print(f"mim_ff = {1e15 * mim:.1f}")
+    print(f"mim_share_pct = {100 * mim / cn:.1f}")
     print(f"turn_on_ns = {1e9 * ring.turn_on(25e-6):.3f}")
     print(f"leak_unit_pct = {100 * ring.leak_unit(25e-6) / ring.charge_current(25e-6):.2f}")
     print(f"duty_pct = {100 * ring.duty(25e-6):.2f}")

@@ -2,7 +2,7 @@
 .subckt lewsaw_bias avdd vss ictrl drive fgate vref1 vbn vbp vbl
 
 * cascoded reference
-* the cascode is half of m2 at about half its current, so nref sits within 11 mV of a resting tail
+* the cascode is m2's size at m2's current, so nref sits where a resting tail's drain does
 xmc ictrl vref1 nref vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * 15/16 of a reference unit, because the folded sink takes the other sixteenth of the pin current
 xmr nref vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 nf=2 ad=1.0875 as=2.175 pd=8.08 ps=16.16
@@ -34,9 +34,9 @@ xcf fgate vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42
 xmf avdd fgate vbn vbn sky130_fd_pr__nfet_01v8_lvt w=320 l=0.15 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86
 * one reference unit, so the follower runs at ictrl and a released tail gate settles within 1.5 ns
 xms vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-* about 400 fF, which halves the dip that a released tail gate puts on vbn;
-* 1.8 pF took the start at ss_cold past 20 cycles
-xcvbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* about 200 fF, which halves the dip that a released tail gate puts on vbn;
+* it follows the tail's gate, and 1.8 pF took the start at ss_cold past 20 cycles
+xcvbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * leak bias
 * an eighth of a reference unit into 12 fingers, so one 0.5 um finger carries about 1 % of ictrl at tt

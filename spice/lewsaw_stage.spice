@@ -2,31 +2,29 @@
 .subckt lewsaw_stage avdd dvdd vss vbn vbp vref1 sb prev sense ramp swb leak2 leak1a leak1b
 
 * switched-bias tail
-* two reference units at gm/id 12 to 14 for 100 uA (vgs 0.65 V tt, 0.71 V ss_cold in the tables),
-* so vdsat is near 0.15 V, and the low threshold keeps vbn and the pin low
-xmt tail tg vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* one reference unit for the charge current itself, up to 50 uA, at the reference's density
+xmt tail tg vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 * a low-threshold nmos passes vbn alone at ss_cold, 1.62 V, so the pmos half is gone
-* at w=4 the recharge at ss_hot, 1.62 V waits on vbn rather than on the switch, so a wider one gains nothing
-xpassn vbn en tg vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* half the width with the tail's half gate
+xpassn vbn en tg vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * the pull-down only holds a gate that the pass gate has let go, so it stays minimum
 xpull tg pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * steering pair
-* vgs 0.73 V at 100 uA, ss_cold, in the tables, which leaves the tail 0.28 V with prev at vref1 and avdd at 1.62 V
-xm1 mirror prev tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xm2 avdd vref1 tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* half the old pair at half the current, so vgs stays 0.73 V at ss_cold and 50 uA
+xm1 mirror prev tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
+xm2 avdd vref1 tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
 
-* 2:1 pmos mirror
-* standard threshold, because a low-threshold output leaks 0.5 uA into the resting ramp at ff_hot,
-* a tenth of the charge current at 5 uA
-* twice the low-threshold width keeps m1's drain at ss_cold, 1.62 V; l=0.5 keeps the mirror node small
-xmpd inner mirror avdd avdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-xmpo outer mirror avdd avdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+* 1:1 pmos mirror
+* standard threshold at minimum length: w/l = 160 keeps the diode in weak inversion at 50 uA, so m1 keeps
+* 99.7 % of the tail at sf_cold, 1.62 V, and its 3.6 um2 of gate turns on within a fixed share of the step
+* (low-threshold devices of l=0.5 to 1 bent the tuning line by 3 to 5 %); off current 0.16 uA at ff_hot
+xmpd inner mirror avdd avdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xmpo outer mirror avdd avdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 
 * mirror cascodes
 * gates on vbp hold both mirror drains at the same voltage, so the ratio no longer follows the ramp
-* the diode keeps 0.19 V and its cascode 0.58 V at ff_hot and 5 uA (bias bench), both saturated
-xmcd mirror vbp inner avdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
+xmcd mirror vbp inner avdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 xmco ramp vbp outer avdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 
 * ramp capacitor

@@ -228,3 +228,25 @@ def test_bench_without_environment_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert model.main([]) == 1
     assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
+
+
+# ramp capacitor size
+
+def test_mim_size_reads_width_and_length():
+    stage = ".subckt lewsaw_stage ramp vss\nX13 ramp vss sky130_fd_pr__cap_mim_m3_1 l=4.5 w=5\n.ends\n"
+    assert model.mim_size(stage) == (5.0, 4.5)
+
+
+def test_mim_size_needs_exactly_one_capacitor():
+    one = "X1 ramp vss sky130_fd_pr__cap_mim_m3_1 l=3 w=3\n"
+    with pytest.raises(ModelError):
+        model.mim_size(".subckt s ramp vss\n.ends\n")
+    with pytest.raises(ModelError):
+        model.mim_size(one + one.replace("X1", "X2"))
+
+
+def test_mim_size_rejects_a_garbled_size():
+    with pytest.raises(ModelError):
+        model.mim_size("X1 ramp vss sky130_fd_pr__cap_mim_m3_1 l=3\n")
+    with pytest.raises(ModelError):
+        model.mim_size("X1 ramp vss sky130_fd_pr__cap_mim_m3_1 l=3 w=three\n")
