@@ -50,11 +50,13 @@ def low_threshold(*names):
 STAGE_PORTS = ["avdd", "dvdd", "vss", "vbn", "vbp", "vref1", "sb", "prev",
                "sense", "ramp", "swb", "leak2", "leak1a", "leak1b"]
 
-# trunk columns from the left; the ramp nets sit between quiet ones
-PORT_ORDER = ["vss", "sense", "avdd", "dvdd", "swb", "sb", "leak2", "prev",
-              "leak1a", "leak1b", "vbn", "vref1", "vbp", "ramp"]
+# trunk columns from the left; the ramp, prev and sense trunks run low in
+# the cell, so their near columns hold nets that start higher up
+COLUMNS = ["en", "pd", "sense", "sb", "dvdd", "swb", "dis", "tail", "prev",
+           "mirror", "vref1", "avdd", "vbn", "tg", "ramp", "vbp", "inner",
+           "leak2", "leak1a", "leak1b", "outer", "vss"]
 BOTTOM_PORTS = ["sense", "prev", "ramp"]
-INNER_ORDER = ["tg", "en", "pd", "dis", "tail", "mirror", "inner", "outer"]
+RAMP_LANES = ["ramp1", "ramp4", "ramp2", "ramp5", "ramp3", "ramp6"]
 
 RING_STAGES = [
     # prev, sense, ramp, swb, leak2, leak1a, leak1b
@@ -88,14 +90,22 @@ ENDCAP = 0.13
 STRIP = 0.26           # met1 over a contact column, encloses via1
 TRACK = 0.30           # met2 track
 TRACK_PITCH = 0.60
+TRACK_GAP = 0.4
 TRUNK = 0.40           # met3 trunk
 TRUNK_PITCH = 0.80
 ISLAND_GAP = 0.45
 TRUNK_X0 = 0.6
-RAMP_PITCH = 1.4
-CHANNEL_MARGIN = 1.2
+ROWS_BOTTOM = 1.0
+FOLD_WIDTH = 2.5
+CHANNEL_MARGIN = 1.0
+LANE = 0.3             # met4 ramp lane and shield, widened at vias
+LANE_PITCH = 1.2
+LANE_END = 0.2
+TAP = 0.14             # met2 ramp tap and guard, widened at vias
 IMPLANT_MARGIN = 0.30
 WELL_ENC = 0.30
+WELL_GAP = 1.27
+STAGE_GAP = 0.8
 GRID = 0.005
 
 
@@ -188,6 +198,11 @@ class Island:
             li_top = max(first + spread + CONT / 2 + 0.08, y + width / 2 + 0.2)
             mcons = max(1, int((li_top - li_bottom - CONT) / 0.36 + 1e-9) + 1)
             m_first = (li_top + li_bottom) / 2 - (mcons - 1) * 0.18
+            # ramp drains keep li alone over the diffusion and one mcon at
+            # the top, which takes the met1 beside the other fingers off the ramp
+            if net == "ramp":
+                m_first += (mcons - 1) * 0.36
+                mcons = 1
             for k in range(mcons):
                 canvas.box("mcon", cx, m_first + k * 0.36, CONT / 2, CONT / 2)
             dummy_end = (i == 0 and self.gates[0] is None) or \
@@ -234,8 +249,9 @@ class Island:
 # rows: islands side by side, taps at both ends, met2 tracks above
 
 class Row:
-    def __init__(self, name, kind, islands, supply, well=None):
+    def __init__(self, name, kind, islands, supply, well=None, centre=None):
         self.name = name
+        self.centre = centre
         self.kind = kind
         self.islands = islands
         self.supply = supply
@@ -294,8 +310,34 @@ class Row:
         return points, (left, right)
 
 
+def track_spans(points, trunk_x):
+    spans = {}
+    for net in track_nets(points):
+        xs = [x for n, x, _ in points if n == net]
+        if net in trunk_x:
+            xs.append(trunk_x[net])
+        spans[net] = (min(xs) - 0.2, max(xs) + 0.2)
+    return spans
+
+
+def pack(spans):
+    """Track slot of each net, the lowest whose tracks leave room for its span."""
+    slots, slot_of = [], {}
+    for net, (start, end) in spans.items():
+        for k, taken in enumerate(slots):
+            if all(end + TRACK_GAP <= a or b + TRACK_GAP <= start for a, b in taken):
+                break
+        else:
+            k = len(slots)
+            slots.append([])
+        slots[k].append((start, end))
+        slot_of[net] = k
+    return slot_of
+
+
 def track_nets(points):
-    nets = []
+    """Ramp, prev and sense take the lowest tracks, nearest their row."""
+    nets = [net for net in BOTTOM_PORTS[::-1] if any(n == net for n, _, _ in points)]
     for net, _, _ in points:
         if net not in nets:
             nets.append(net)
@@ -337,6 +379,11 @@ def stage_rows():
         w, l, nf = SIZES[name]
         drain, gate, source = TERMINALS[name]
         expect(name, drain, gate, source, body)
+        # a single finger wider than a row's usual height is drawn as two
+        # around one drain, which LVS merges, so the rows under the ramp
+        # trunk stay low
+        if nf == 1 and w > FOLD_WIDTH:
+            nf = 2
         seq = [source]
         for k in range(nf):
             seq += [gate, drain if k % 2 == 0 else source]
@@ -401,12 +448,13 @@ def stage_rows():
     # every group has its own end dummies, so no cascode finger sits at a
     # diffusion end
     islands = [Island(seq, finger, ld, dummies=True, lvt=lvt) for seq in groups]
-    cascode = Row("cascode", "p", islands, "avdd", well="avdd")
+    cascode = Row("cascode", "p", islands, "avdd", well="avdd", centre="ramp")
+    # the leaks sit under the ramp trunk, so their ramp track is short
     leaks = Row("leaks", "p", [single(name, "avdd") for name in ("xleak2", "xleak1a", "xleak1b")],
-                "avdd", well="avdd")
+                "avdd", well="avdd", centre="ramp")
 
     # rows from the bottom edge: the ramp's loads first
-    return [steer, logic_p, cascode, leaks, mirror, logic_n, tail]
+    return [steer, logic_p, leaks, cascode, mirror, logic_n, tail]
 
 
 def draw_stage(library):
@@ -414,43 +462,53 @@ def draw_stage(library):
     canvas = Canvas(cell)
     rows = stage_rows()
 
-    # ramp capacitor at the bottom edge, vss plate below, ramp plate on met4
     w, l, _ = SIZES["xcn"]
     assert DEVICES["xcn"]["nets"] == ["ramp", "vss"]
     DRAWN.add("xcn")
     assert DRAWN == set(DEVICES), set(DEVICES) ^ DRAWN
-    vss_rail = 0.6
-    cap_y = vss_rail + 0.9
-    rows_bottom = cap_y + l + 0.2 + 1.8
+    trunk_x = {net: TRUNK_X0 + k * TRUNK_PITCH for k, net in enumerate(COLUMNS)}
+    cap_x = trunk_x["ramp"] + TRUNK / 2 + 1.2 + 0.2 + 0.1
+    cap_y = 1.0
+    trunk_x["vss"] = max(trunk_x["vss"], cap_x + w + 0.4)
 
     # rows, each with its met2 tracks above it
-    y = rows_bottom
+    y = ROWS_BOTTOM
     placed = []
     for row in rows:
-        points, (left, right) = row.place(canvas, 0.0, y)
-        nets = track_nets(points)
+        x = 0.0
+        if row.centre:
+            scratch = Canvas(gdstk.Cell("scratch"))
+            points, (left, right) = row.place(scratch, 0.0, y)
+            xs = [px for net, px, _ in points if net == row.centre]
+            # the row's well keeps half the well spacing inside the trunks, so the
+            # wells of neighbouring stages stay apart
+            bank_right = max(trunk_x.values()) + TRUNK / 2
+            x = min(trunk_x[row.centre] - (min(xs) + max(xs)) / 2,
+                    bank_right - right - WELL_ENC - WELL_GAP / 2)
+        points, (left, right) = row.place(canvas, x, y)
+        spans = track_spans(points, trunk_x)
+        slot_of = pack(spans)
         base = y + row.height + BAR_GAP + BAR + 0.45
-        tracks = {net: base + k * TRACK_PITCH for k, net in enumerate(nets)}
-        placed.append((row, points, tracks, y, left, right))
-        y = base + (len(nets) - 1) * TRACK_PITCH + TRACK / 2 + 1.0
+        tracks = {net: base + k * TRACK_PITCH for net, k in slot_of.items()}
+        placed.append((row, points, tracks, spans, y, left, right))
+        y = base + max(slot_of.values()) * TRACK_PITCH + TRACK / 2 + 1.0
     cell_top = y
 
-    # met3 trunks over the rows, ports on the left, inner nets on the right
     rows_of = {}
     for row, points, tracks, *_ in placed:
         for net in tracks:
             rows_of.setdefault(net, set()).add(row.name)
-    inner_nets = [net for net, names in rows_of.items()
-                  if len(names) > 1 and net not in STAGE_PORTS]
-    columns = PORT_ORDER + [net for net in INNER_ORDER if net in inner_nets]
-    columns += [net for net in inner_nets if net not in columns]
-    trunk_x = {net: TRUNK_X0 + k * TRUNK_PITCH for k, net in enumerate(columns)}
-    row_right = max(right for *_, right in placed)
+    trunk_nets = set(STAGE_PORTS) | {net for net, names in rows_of.items() if len(names) > 1}
+    assert trunk_nets == set(COLUMNS), trunk_nets ^ set(COLUMNS)
 
-    # the capacitor keeps 1.2 um from every other met3
-    cap_x = max(trunk_x["ramp"] + TRUNK / 2 + 1.2 + 0.2 + 0.1, row_right - w - 0.2)
+    # ramp capacitor beside the lowest rows, right of the ramp trunk, where
+    # only trunks that start higher up pass; it keeps 1.2 um from every other
+    # met3, and its plate runs out to the vss trunk
+    beside = [net for net in COLUMNS[COLUMNS.index("ramp") + 1:] if net != "vss"]
+    lowest = min(tracks[net] for _, _, tracks, *_ in placed for net in beside if net in tracks)
+    assert cap_y + l + 0.2 + 1.2 < lowest - 0.2, ("capacitor too tall", l, lowest)
     canvas.rect("capm", cap_x, cap_y, cap_x + w, cap_y + l)
-    canvas.rect("met3", cap_x - 0.2, vss_rail - 0.3, cap_x + w + 0.2, cap_y + l + 0.2)
+    canvas.rect("met3", cap_x - 0.2, cap_y - 0.2, trunk_x["vss"] + TRUNK / 2, cap_y + l + 0.2)
     # the top plate is reached through one band of via3 only, because met4
     # over the whole plate adds met4 to met3 coupling on the ramp
     ramp_y = cap_y + l / 2
@@ -460,25 +518,18 @@ def draw_stage(library):
     for i in range(count_x):
         for j in (-1, 0, 1):
             canvas.via3(start_x + i * 0.4, ramp_y + j * 0.4)
-    for i in range(int((w - 0.2) / 0.6)):
-        canvas.via2(cap_x + 0.3 + i * 0.6, vss_rail)
-    canvas.rect("met2", trunk_x["vss"] - 0.2, vss_rail - TRACK / 2, cap_x + w - 0.05, vss_rail + TRACK / 2)
-    canvas.via2(trunk_x["vss"], vss_rail)
     canvas.rect("met4", trunk_x["ramp"] - 0.3, ramp_y - 0.5, cap_x + 0.7, ramp_y + 0.5)
     canvas.via3(trunk_x["ramp"], ramp_y)
 
-    low, high = {"vss": vss_rail}, {}
-    for row, points, tracks, *_ in placed:
+    low, high = {"vss": cap_y}, {}
+    for row, points, tracks, spans, *_ in placed:
         for net, x, bottom in points:
             track_y = tracks[net]
             canvas.rect("met1", x - STRIP / 2, bottom, x + STRIP / 2, track_y + 0.16)
             canvas.via1(x, track_y)
         for net, track_y in tracks.items():
-            xs = [x for n, x, _ in points if n == net]
-            start, end = min(xs) - 0.2, max(xs) + 0.2
+            start, end = spans[net]
             if net in trunk_x:
-                start = min(start, trunk_x[net] - 0.2)
-                end = max(end, trunk_x[net] + 0.2)
                 canvas.via2(trunk_x[net], track_y)
                 low[net] = min(low.get(net, track_y), track_y)
                 high[net] = max(high.get(net, track_y), track_y)
@@ -497,7 +548,7 @@ def draw_stage(library):
 
     # wells, one over each run of rows on the same supply
     groups = []
-    for row, _, _, y0, left, right in placed:
+    for row, _, _, _, y0, left, right in placed:
         if row.well and groups and groups[-1][0] == row.well and groups[-1][-1] is row_before:
             groups[-1][1].append((row, y0, left, right))
         elif row.well:
@@ -513,59 +564,80 @@ def draw_stage(library):
         canvas.rect("nwell", left, bottom, right, top)
 
     (x0, _), (x1, _) = cell.bounding_box()
-    pitch = x1 - x0 + 1.4
+    pitch = x1 - x0 + STAGE_GAP
     return cell, trunk_x, pitch, cell_top
 
 
-# the ring: stages 1 to 3 left to right over stages 6 to 4, the lower row
-# mirrored, so every ramp port faces the channel between the rows
+# the ring: stages 1 to 3 in one row over stages 4 to 6, stage n + 3 mirrored
+# under stage n, so every ramp port faces the channel between the rows
+
+def landing(canvas, x, y):
+    """A met2 line up to a met3 pad under the met4 line at y, ready for a via3 at x, y."""
+    canvas.rect("met2", x - 0.15, y - 0.5, x + 0.15, y - 0.1)
+    canvas.rect("met3", x - 0.2, y - 0.5, x + 0.2, y + 0.2)
+    canvas.via2(x, y - 0.3)
+    canvas.box("met4", x, y, 0.2, 0.2)
+
 
 def draw_ring(library, stage, trunk_x, pitch, stage_top):
     cell = library.new_cell("lewsaw_ring")
     canvas = Canvas(cell)
     (x0, _), (x1, _) = stage.bounding_box()
 
-    # ramps 0.4 wide between vss shields, all three columns long
-    ramps = ["ramp1", "ramp4", "ramp2", "ramp5", "ramp3", "ramp6"]
-    track_y = {}
-    y = CHANNEL_MARGIN
-    shields = []
-    for net in ramps:
-        shields.append(y)
-        track_y[net] = y + RAMP_PITCH
-        y += 2 * RAMP_PITCH
-    shields.append(y)
-    channel = y + CHANNEL_MARGIN
+    # the lower row is shifted by half the prev to sense spacing, so that its
+    # prev tap falls midway between the upper row's prev and sense taps
+    ramp_x, prev_x, sense_x = (trunk_x[port] for port in BOTTOM_PORTS[::-1])
+    shift = (sense_x - prev_x) / 2
+    step = abs(shift)
+    # stage n + 1 sits on the prev side of stage n
+    direction = 1 if prev_x > ramp_x else -1
 
-    # the lower row is mirrored, which keeps every finger in the same order
-    # from left to right, and shifted by half a tap pitch, so that its taps
-    # fall midway between those of the upper row
-    taps = sorted(trunk_x[port] for port in BOTTOM_PORTS)
-    gap = taps[1] - taps[0]
-    assert all(abs(b - a - gap) < 1e-6 for a, b in zip(taps, taps[1:])), taps
-    shift = gap / 2
-    guard = gap / 4
+    # met4 lanes, each between two vss shields
+    lines = []
+    for net in RAMP_LANES:
+        lines += ["vss", net]
+    lines.append("vss")
+    line_y = [CHANNEL_MARGIN + k * LANE_PITCH for k in range(len(lines))]
+    shields = [y for net, y in zip(lines, line_y) if net == "vss"]
+    lane_y = {net: y for net, y in zip(lines, line_y) if net != "vss"}
+    channel = line_y[-1] + CHANNEL_MARGIN
 
     placements = []
     for k in range(6):
-        if k < 3:
-            origin = (k * pitch, channel)
-            placements.append((k, origin, 1))
+        row, position = divmod(k, 3)
+        column = position if direction == 1 else 2 - position
+        if row == 0:
+            origin = (column * pitch, channel)
             cell.add(gdstk.Reference(stage, origin))
         else:
-            column = 5 - k
             origin = (column * pitch + shift, 0.0)
-            placements.append((k, origin, -1))
             cell.add(gdstk.Reference(stage, origin, x_reflection=True))
+        placements.append((k, origin, 1 - 2 * row))
 
-    left = x0 - 0.7
-    right = 2 * pitch + shift + x1 + 1.0
-    for ty in shields:
-        canvas.rect("met4", left, ty - 0.2, right, ty + 0.2)
-    for net in ramps:
-        ty = track_y[net]
-        canvas.rect("met4", left, ty - 0.2, right, ty + 0.2)
-        canvas.label("met4", net, left + 0.4, ty, half=0.15)
+    taps = []
+    for k, origin, turn in placements:
+        prev, sense, ramp = RING_STAGES[k][:3]
+        for port, net in (("prev", prev), ("sense", sense), ("ramp", ramp)):
+            taps.append((k, port, net, origin[0] + trunk_x[port], turn))
+    xs = sorted(x for *_, x, _ in taps)
+    assert all(b - a > step - 0.01 for a, b in zip(xs, xs[1:])), "taps closer than their guards"
+
+    # every lane as long as the longest, so all six carry the same length
+    spans = {}
+    for net in RAMP_LANES:
+        xs = [x for *_, n, x, _ in taps if n == net]
+        spans[net] = (min(xs), max(xs))
+    length = max(high - low for low, high in spans.values()) + 2 * LANE_END
+
+    left = min(x0, x0 + shift) - 0.7
+    right = 2 * pitch + max(x1, x1 + shift) + 1.0
+    for y in shields:
+        canvas.rect("met4", left, y - LANE / 2, right, y + LANE / 2)
+    for net, (low, high) in spans.items():
+        start = (low + high) / 2 - length / 2
+        y = lane_y[net]
+        canvas.rect("met4", start, y - LANE / 2, start + length, y + LANE / 2)
+        canvas.label("met4", net, start + 0.4, y, half=0.15)
 
     # straps 0.8 wide above and below the rows, joined at the left end
     straps = ["vss", "avdd", "dvdd", "vbn", "vbp", "vbl", "vref1", "sb"]
@@ -586,34 +658,42 @@ def draw_ring(library, stage, trunk_x, pitch, stage_top):
     for net in straps:
         canvas.label("met4", net, right - 0.6, upper[net])
     x = left - 1.2
-    for ty in shields:
-        canvas.rect("met4", x - 0.4, ty - 0.2, left, ty + 0.2)
-        canvas.via3(x, ty)
+    for y in shields:
+        canvas.rect("met4", x - 0.4, y - LANE / 2, left, y + LANE / 2)
+        canvas.box("met4", x, y, 0.2, 0.2)
+        canvas.via3(x, y)
 
-    # every ramp tap crosses the whole channel, so all three taps of every
-    # ramp have the same length whichever track it takes
+    # each tap leaves its trunk on met2 and crosses the whole channel, so
+    # every tap has the same length and crossings whichever lane it takes
+    bottom, top = shields[0] - 0.6, shields[-1] + LANE / 2 + 0.2
+    for k, port, net, x, turn in taps:
+        edge = channel if turn == 1 else 0.0
+        canvas.rect("met3", x - TRUNK / 2, edge - turn * 0.6, x + TRUNK / 2, edge + turn * 0.5)
+        canvas.via2(x, edge - turn * 0.4)
+        canvas.rect("met2", x - 0.15, edge - turn * 0.6, x + 0.15, edge - turn * 0.2)
+        if turn == 1:
+            canvas.rect("met2", x - TAP / 2, bottom, x + TAP / 2, edge - 0.15)
+        else:
+            canvas.rect("met2", x - TAP / 2, 0.15, x + TAP / 2, top)
+        landing(canvas, x, lane_y[net])
+        canvas.via3(x, lane_y[net])
+
+    # vss guards midway between neighbouring taps and outside the outer ones
+    guards = set()
+    for *_, x, _ in taps:
+        for side in (-1, 1):
+            guards.add(round((x + side * step / 2) / GRID) * GRID)
+    for x in sorted(guards):
+        canvas.rect("met2", x - TAP / 2, bottom, x + TAP / 2, top)
+        for y in shields:
+            landing(canvas, x, y)
+            canvas.via3(x, y)
+
     for k, origin, turn in placements:
         prev, sense, ramp, swb, leak2, leak1a, leak1b = RING_STAGES[k]
 
         def column(port):
             return origin[0] + trunk_x[port]
-
-        for port, net in (("prev", prev), ("sense", sense), ("ramp", ramp)):
-            x = column(port)
-            if turn == 1:
-                canvas.rect("met3", x - TRUNK / 2, shields[0] - 0.2, x + TRUNK / 2, channel + 0.5)
-            else:
-                canvas.rect("met3", x - TRUNK / 2, -0.5, x + TRUNK / 2, shields[-1] + 0.2)
-            canvas.via3(x, track_y[net])
-
-            # vss guards beside each tap, shared between neighbours, because
-            # the outer taps of each group have no tap on one side
-            for side in (-1, 1):
-                guard_x = x + side * guard
-                canvas.rect("met3", guard_x - TRUNK / 2, shields[0] - 0.2,
-                            guard_x + TRUNK / 2, shields[-1] + 0.2)
-                for ty in shields:
-                    canvas.via3(guard_x, ty)
 
         nets = {"leak2": leak2, "leak1a": leak1a, "leak1b": leak1b}
         for port in straps:

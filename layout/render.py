@@ -34,7 +34,9 @@ def render(gds, png, width_in, labels):
     for (layer, datatype), colour, alpha in STYLE:
         shapes = [p.points for p in polygons if p.layer == layer and p.datatype == datatype]
         if shapes:
-            axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=alpha))
+            # a hairline edge keeps the narrow met2 taps of the ring visible
+            axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors=colour,
+                                               linewidths=0.3, alpha=alpha))
     if labels:
         for label in top.get_labels():
             axes.annotate(label.text, label.origin, fontsize=5, ha="center", va="bottom")

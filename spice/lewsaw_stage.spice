@@ -28,11 +28,12 @@ xmcd mirror vbp inner avdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=4 ad=1.74 a
 xmco ramp vbp outer avdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 
 * ramp capacitor
-* 3.15 um square after the kit's edge bias, about 20 fF, beside some 50 fF of drawn ramp wiring and the devices on the ramp
-xcn ramp vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* about 59 fF, half of the ramp node beside some 25 fF of drawn ramp wiring and the devices on it;
+* it sets the gain, so f(50 uA) keeps 5 % above 50 MHz at ss_hot and sf_cold, 1.98 V
+xcn ramp vss sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
 
 * discharge
-* w=4 because the drawn ramp node is about 95 fF with its wiring, and ramp n+2 falling
+* w=4 because the drawn ramp node is about 115 fF with its wiring, and ramp n+2 falling
 * past vref2 starts the release of stage n
 xm3 ramp dis vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

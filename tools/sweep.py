@@ -11,7 +11,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BUILD = os.path.join("build", "sweeps")
 RECORD = os.path.join(ROOT, "doc", "sweeps")
 CONFIG = "signoff/lewsaw.toml"
-LOCKED_CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
+LOCKED_CORNERS = ["tt", "ss_cold", "sf_cold", "ss_hot", "ff_hot"]
 TABLE_WORDING = ("The command's tables say 'on the schematic' because the bias, reference and "
                  "output blocks are schematic. The ring in every run is the extracted one.")
 SUPPLIES = "vdd=1.62,1.98"
