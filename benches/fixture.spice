@@ -1,7 +1,7 @@
 * bench-side parts shared by the testbenches
 
 * control current at about 30 MHz, fixed once for every bench
-.param ictrl30=25u
+.param ictrl30=22u
 
 * pmos source into the control pin, as a pll's v-to-i would drive it
 * the cascode holds both mirror devices at the same drain voltage, so the pin gets the reference within 0.1 %

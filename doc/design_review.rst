@@ -2,7 +2,8 @@ Design review
 =============
 
 The architecture was reviewed before any circuit was drawn, and a second
-reading of the plan added three cases on the benches. Each finding is kept
+reading of the plan added three cases on the benches. Later reviews of the
+built ring and of the charge path of one tail unit added R9 to R27. Each finding is kept
 below with the case that breaks the plan, its severity, the change that
 answers it and the run that covers it. Rows marked serious have a run in CI.
 
@@ -32,9 +33,10 @@ answers it and the run that covers it. Rows marked serious have a run in CI.
      - Row bias_stability and the copy error printed by the bias bench at
        every corner, 5 and 50 uA. Since the folded input of R13 the
        cascode stays saturated at ff_hot and 5 uA, but the copy error still
-       reads 2.5 to 7.7 % over a charge at each corner's supply (bias bench
-       in ``make signoff`` of 2026-12-25, schematic), above the 3 % budget
-       everywhere except ff_hot at 50 uA. It stays open in the notes.
+       reads 1.5 to 7.2 % over a charge at each corner's supply with the
+       tail of one unit (bias bench in the ``make signoff`` of 2026-12-25,
+       schematic), above the 3 % budget except at sf_cold and at ff_hot,
+       50 uA. It stays open in the notes.
    * - R3
      - A gate recharge paid by the control current makes the switched copy
        slower than the constant-bias copy, so a saving taken at equal
@@ -134,9 +136,10 @@ answers it and the run that covers it. Rows marked serious have a run in CI.
      - Power at 50 MHz read 0.978 mW at tt against 0.9 mW, and each tail
        idles for most of its on-time.
      - moderate
-     - Power is measured again after the bias change. It stays pending after
-       its three recorded attempts until the whole specification is built.
-     - Row power at tt, listed in the pending list with its figure.
+     - Power was measured again after the bias change (1.094 mW), and met
+       once the charge path of R19 halved the tail current.
+     - Row power at tt: 0.721 mW in the ``make signoff`` of 2026-12-25
+       (extracted ring).
    * - R12
      - The CI log did not show the pending rows under keys with no colon.
      - moderate
@@ -170,8 +173,9 @@ answers it and the run that covers it. Rows marked serious have a run in CI.
        netlist and adds it to its stage run.
      - Model bench at every corner: the drawn stage, extracted, runs with
        the ring's ramp routing less its own and its neighbours' port wiring
-       (21.2 fF); row model, pending at 2.7 to 3.5 % with four attempts in
-       the model agreement note; pytest cases of routing in test_model.
+       (10.95 fF on the redrawn ring); row model, pending at 1.4 to 5.1 %
+       on the stage of one tail unit (``make signoff`` of 2026-12-25);
+       pytest cases of routing in test_model.
    * - R16
      - With the extracted ring, the sign-off run grows past 60 core-minutes.
      - serious
@@ -197,3 +201,87 @@ answers it and the run that covers it. Rows marked serious have a run in CI.
      - minor
      - ramp1 to ramp6 are labelled on metal in the ring's top cell.
      - The layout fault, caught by its check.
+   * - R19
+     - Each tail carried two reference units into a 2:1 mirror, so half of
+       every steered tail current went through the mirror diode and did no
+       work, and power read 1.094 mW at 50 MHz, tt.
+     - serious
+     - Tails of one reference unit and a 1:1 cascoded mirror, with the pair
+       and pass switch halved. The mirror output, discharge switch, switch
+       logic and bias follower keep their sizes.
+     - Row power at tt, 0.721 mW; the power bench prints the split (ring
+       0.398, bias 0.097, divider 0.013, dvdd 0.145, pin 0.068 mW in the
+       ``make signoff`` of 2026-12-25).
+   * - R20
+     - The saving bench divided by the whole avdd current, so a cheaper
+       tail lowered the figure through the bias and divider.
+     - serious
+     - The saving is the six stages' avdd current, measured at the ring's
+       avdd port with the blocks instantiated by the bench. The whole-avdd
+       saving and the two costs of switching are printed beside it.
+     - Row saving at tt: 26.68 % of the charge path, 20.58 % of the whole
+       avdd, the follower's extra 4.47 uA on avdd and the switch logic's
+       extra 19.99 uA on dvdd (saving bench, ``make signoff`` of
+       2026-12-25).
+   * - R21
+     - At sf, -40 C and 1.62 V the charge mirror carried 64 of 105 uA of
+       tail current, f(50 uA) read 39.4 MHz and the linearity 3.25 % of
+       span, and no locked corner saw it.
+     - serious
+     - The lock has a fifth corner, sf_cold, on which every row runs, and
+       the diode branch was changed (R24).
+     - Every locked row at sf_cold in CI: f(50 uA) 59.63 and 53.57 MHz,
+       linearity 0.74 and 0.59 % at 1.62 and 1.98 V. ``make crossings``.
+   * - R22
+     - The ramp MIM was a fifth of Cn, so the cap corners moved only a
+       fifth of the ramp node.
+     - moderate
+     - The ring was redrawn with 25 fF of routing on each ramp in place of
+       47 fF, and the MIM grew to 5.3 um.
+     - The model bench prints Cn and the MIM's share: 42.9 % (ff_hot) to
+       57.3 % (ss_cold) of 119 to 146 fF. Rows f_lo and f_hi at the cap
+       corners.
+   * - R23
+     - The model's stage run starts from a rest the ring never has, and
+       reads 3 % long at 5 uA, tt.
+     - moderate
+     - The model is rebuilt on the stage of one tail unit in later work.
+     - Row model at every corner, pending with its figures.
+   * - R24
+     - A 1:1 mirror at half scale keeps every voltage of the diode branch,
+       so it alone does not mend sf_cold.
+     - serious
+     - The mirror is pfet_01v8 at w = 24, l = 0.15, in weak inversion at
+       50 uA with 3.6 um2 of gate. Low-threshold mirrors of l = 0.5 to 1
+       carried the tail but bent the line by 3.7 to 4.8 % of span (charge
+       mirror note).
+     - The bias bench prints M1's share of the tail at mid-charge at every
+       corner, at least 99.66 % (sf_cold, 50 uA), and the mirror's off
+       current; rows f_hi and linearity at sf_cold; the drawn stage's f_hi.
+   * - R25
+     - The slow end of the range is at 1.98 V at ss_hot and sf_cold, and a
+       slower turn-on would take it under 50 MHz.
+     - serious
+     - The gain is centred on the drawn ring with the ramp MIM so that
+       f(50 uA) is at least 52.5 MHz at ss_hot and sf_cold, 1.98 V.
+     - Rows f_hi and f_lo: 52.99 MHz at ss_hot and 53.57 MHz at sf_cold,
+       1.98 V, and 7.93 MHz at ff_hot, 1.62 V (``make signoff`` of
+       2026-12-25). The model bench prints Cn, the MIM share and the
+       turn-on.
+   * - R26
+     - Five corners would take the sign-off run to about 60 core-minutes.
+     - moderate
+     - The tune bench runs five periods at the lowest gain, one for
+       settling and three measured, in place of seven.
+     - ``make signoff`` with five corners: 447 s and 47.5 core-minutes on 8
+       cores (2026-12-25), recorded in the README with the clean-clone CI
+       run.
+   * - R27
+     - A follower halved with the tails would break the pin headroom at
+       ss_cold, 1.62 V, 50 uA, and slow vbn's recovery.
+     - moderate
+     - The follower keeps its width and current. Only the vbn capacitor
+       (200 fF) and the bias bench's tail replicas follow the tails.
+     - Rows tune_pin_headroom (0.318 V) and tune_current (0.72 %) at
+       ss_cold, 1.62 V; the bias bench's recharge time; row release_share
+       (64.9 % at ss_cold, 1.62 V).

@@ -14,10 +14,10 @@ from lewsaw import measure
 
 RUN = os.path.join(ROOT, "build", "signoff", "lewsaw", "spec")
 OUT = os.path.join(ROOT, "doc", "img")
-TUNE_RUNS = [("tt", 1.62), ("tt", 1.98), ("ss_cold", 1.62), ("ss_cold", 1.98),
-             ("ss_hot", 1.62), ("ss_hot", 1.98), ("ff_hot", 1.62), ("ff_hot", 1.98)]
+TUNE_RUNS = [("tt", 1.62), ("tt", 1.98), ("ss_cold", 1.62), ("ss_cold", 1.98), ("sf_cold", 1.62),
+             ("sf_cold", 1.98), ("ss_hot", 1.62), ("ss_hot", 1.98), ("ff_hot", 1.62), ("ff_hot", 1.98)]
 STAGES = 6
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+CORNERS = ("tt", "ss_cold", "sf_cold", "ss_hot", "ff_hot")
 
 
 def tuning_points(corner, vdd):

@@ -53,3 +53,15 @@ keeps the diode in weak inversion at 50 uA, its gate is 3.6 um2, and the
 standard threshold at minimum length still gives M1 99.7 % of the tail at
 sf_cold, 1.62 V, 50 uA. The off current of 0.16 uA at ff_hot is a nearly
 fixed offset, which raises f(5 uA) there and leaves the line straight.
+
+With the ring redrawn and the MIM at 5.3 um, the `make signoff` of
+2026-12-25 read the linearity at 0.59 to 1.38 % of span over the five corners
+and both supply ends (1.62 % at worst over the ten mismatch samples at tt),
+f(50 uA) of at least 52.99 MHz (ss_hot, 1.98 V) and f(5 uA) of at most
+7.93 MHz (ff_hot, 1.62 V), on the drawn ring.
+
+The charge current still copies the control current high at mid-charge, by
+14.7 % at 5 uA and 9.5 % at 50 uA at tt (bias bench, `charge_copy_pct`),
+because M1 now stays saturated and the tail's drain rides up with prev. The
+error falls smoothly with the current, which the fitted line mostly absorbs,
+and the gain was centred with it in place.

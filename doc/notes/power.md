@@ -54,3 +54,13 @@ to about 1.15 MHz/uA at tt, so 50 MHz needs about 42 uA instead of about
 switch logic draw more from dvdd (0.11 mW at 55 uA), and the bias now carries
 the folded sink and the mirror cascode leg. The row stays on the pending list
 with this figure.
+
+## Met with the charge path of one tail unit
+
+Design review R19 found that half of every tail current went through the
+diode of the 2:1 mirror and did no work. With tails of one reference unit and
+a 1:1 mirror the charge current is unchanged and the tail current halves.
+The power bench of the `make signoff` of 2026-12-25 (drawn ring extracted,
+the other blocks as schematic) read 0.721 mW at 50 MHz, tt, against 0.9 mW:
+ring avdd 0.398, bias avdd 0.097, divider 0.013, dvdd 0.145 and the pin
+0.068 mW. The row left the pending list.

@@ -62,3 +62,26 @@ and without `--schematic`. The schematic runs have no wiring estimates. The
 plate sizes were run on copies of the stage schematic and configuration, with
 `--only drc,lvs,pex`. Wiring from `signoff extract signoff/lewsaw_ring.toml
 lewsaw_ring`, capacitance only.
+
+## Shorter routing for the stage of one tail unit
+
+With the ramp MIM a fifth of Cn, the kit's cap corners moved only a fifth of
+the ramp node. The stage and ring were redrawn for the stage of one tail
+unit. Each ramp now runs on a met4 lane only as long as the longest net's
+span (about 35 um in place of the ring's full width), between vss shields,
+and its taps drop to 0.14 um met2 lines that cross the channel with vss
+guards midway between them. In the stage the MIM sits beside the lowest rows,
+so the ramp, prev and sense trunks no longer grow with it, and the leaks sit
+under the ramp trunk. `signoff extract signoff/lewsaw_ring.toml lewsaw_ring
+lewsaw_stage` then read 25.20 to 25.28 fF on each ramp (3 um MIM), against
+47.07 to 47.11 fF before. Of that, 14.8 fF is in the stages (the ramp 9.7,
+sense 3.2, prev 1.9 fF) and about 10.4 fF in the channel.
+
+A lane shielded only from its partner (ramp n against ramp n+3) would save
+about 1 fF, but couples 2.4 to 2.6 fF from ramp n+3, which discharges just
+before ramp n starts, so every lane keeps a vss shield on both sides.
+
+The MIM was then set to 5.3 um to centre the gain. The model bench of the
+`make signoff` of 2026-12-25 read Cn at 25 uA of 127.7 fF at tt with the MIM
+59.4 fF (46.5 %), and 119.1 to 145.6 fF with a share of 42.9 % (ff_hot, cap
+low) to 57.3 % (ss_cold) over the five corners.

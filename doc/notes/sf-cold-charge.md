@@ -39,3 +39,15 @@ tuning line to 4.8 % of span at ff_hot, 1.62 V and left 44.2 MHz at ss_hot,
 diode branch at 1.62 V and -40 C without bringing back the off current at
 ff_hot, for example a longer low-threshold mirror, and has not been made.
 The case stays on the pending list with its figures.
+
+## Fix
+
+The charge path of one tail unit carries half the tail current through the
+diode branch, and its 1:1 mirror is pfet_01v8 of w = 24, l = 0.15 (see the
+charge mirror note). The bias bench's replica reads M1 carrying 99.66 % of
+the tail at mid-charge at sf_cold, 1.62 V, 50 uA, and at least 99.97 % at
+every other corner (`make signoff` of 2026-12-25, schematic replica). On the
+drawn ring the same sign-off run read f(50 uA) 59.63 MHz at sf_cold, 1.62 V,
+and 53.57 MHz at 1.98 V, with the linearity at 0.74 and 0.59 % of span.
+sf_cold is now a locked corner. The crossings run records the other
+crossings.
