@@ -183,10 +183,10 @@ answers it and the run that covers it. Rows marked serious have a run in CI.
        by the lowest gain over the corners, and faults aim at the shortest
        bench that catches them. No corner, sample or row is dropped.
      - ``make signoff`` prints its wall time and core-minutes, and the
-       README records them (49.2 and 50.3 core-minutes in the clean-clone
-       CI runs of commits 9dcf9b4 and 61e555c, with the ring extracted and
-       the model bench at every corner). The model's fault reruns only the bias bench, a few
-       seconds a corner.
+       README records them (52.9 core-minutes and 483 s on 8 cores in the
+       clean-clone CI run of commit 62d07c6, at five corners with the ring
+       extracted and the model bench at every corner). The model's fault
+       reruns only the bias bench, a few seconds a corner.
    * - R17
      - A one-stage bench whose sense input the bench chooses misses the
        release chain, the vbn dip and the ramp routing, and can pass where
@@ -219,10 +219,10 @@ answers it and the run that covers it. Rows marked serious have a run in CI.
      - The saving is the six stages' avdd current, measured at the ring's
        avdd port with the blocks instantiated by the bench. The whole-avdd
        saving and the two costs of switching are printed beside it.
-     - Row saving at tt: 26.68 % of the charge path, 20.58 % of the whole
-       avdd, the follower's extra 4.47 uA on avdd and the switch logic's
-       extra 19.99 uA on dvdd (saving bench, ``make signoff`` of
-       2026-12-25).
+     - Row saving at tt: 26.49 % of the charge path, 20.32 % of the whole
+       avdd, the follower's extra 3.98 uA on avdd and the switch logic's
+       extra 17.99 uA on dvdd (saving bench, clean-clone CI run of commit
+       62d07c6).
    * - R21
      - At sf, -40 C and 1.62 V the charge mirror carried 64 of 105 uA of
        tail current, f(50 uA) read 39.4 MHz and the linearity 3.25 % of
@@ -273,9 +273,9 @@ answers it and the run that covers it. Rows marked serious have a run in CI.
      - moderate
      - The tune bench runs five periods at the lowest gain, one for
        settling and three measured, in place of seven.
-     - ``make signoff`` with five corners: 447 s and 47.5 core-minutes on 8
-       cores (2026-12-25), recorded in the README with the clean-clone CI
-       run.
+     - ``make signoff`` with five corners: 483 s and 52.9 core-minutes on 8
+       cores in the clean-clone CI run of commit 62d07c6, recorded in the
+       README.
    * - R27
      - A follower halved with the tails would break the pin headroom at
        ss_cold, 1.62 V, 50 uA, and slow vbn's recovery.

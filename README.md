@@ -39,67 +39,74 @@ Stage n starts to charge when the ramp of stage n-1 crosses VREF1
 switch of stage n is driven by two inverters that sense the ramp of stage
 n+2, and the same signal holds the tail gate at 0 V through the discharge.
 Only the VREF1 crossings set the period, so the frequency is the charge
-current over six times the charge on the ramp capacitor at VREF1. The charge
-current is the tail current (twice the control current) halved by a 2:1
-PMOS mirror. Small PMOS leaks in stages 1 to 3 break every static state at
+current over six times the charge on the ramp capacitor at VREF1. The tail
+carries one reference unit of the control current into a 1:1 cascoded PMOS
+mirror, so the charge current is the control current itself. Small PMOS leaks in stages 1 to 3 break every static state at
 power-up. The output latch is set and reset by the first inverter outputs of
 stages 2 and 5.
 
 ## Results
 
 Figures are from the `make signoff` of the clean-clone CI run of commit
-61e555c (2026-12-25), `signoff run` of the three configurations in
+62d07c6 (2026-12-25), `signoff run` of the three configurations in
 `signoff/`. Every row of `signoff/lewsaw.toml` simulates the drawn ring,
 extracted with capacitance only, with the bias, reference and output blocks
 as schematic (transistor-level netlists with junction areas, no layout
-yet). Each figure is the worst case over the corners tt, ss_cold, ss_hot
-and ff_hot and, where the row names them, over avdd of 1.62 and 1.98 V.
-The run writes them to `build/signoff/NAME/spec/values.csv`.
+yet). Each figure is the worst case over the five corners tt, ss_cold,
+sf_cold, ss_hot and ff_hot and, where the row names them, over avdd of 1.62
+and 1.98 V. The run writes them to `build/signoff/NAME/spec/values.csv`.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
 | single-ramp operation, typical (function_tt) | 1 | 1 | tt | met |
 | single-ramp operation, every corner | 1 | 1 | all | met |
-| frequency at 5 uA (f_lo) | at most 10 MHz | 7.31 MHz | ff_hot, 1.62 V | met |
-| frequency at 50 uA (f_hi) | at least 50 MHz | 53.1 MHz | ss_hot, 1.98 V | met |
-| linearity | at most 3 % of span | 2.68 % | ff_hot, 1.62 V | met |
-| linearity over 10 mismatch samples | at most 3 % of span | 2.27 % | tt, sample 9 | met |
-| frequency shift, 1.62 to 1.98 V at 25 uA | at most 25 % | 11.2 % | ff_hot | met |
-| start-up cycles after a 1 us supply ramp | at most 20 | 15.7 | ss_cold | met |
+| frequency at 5 uA (f_lo) | at most 10 MHz | 7.93 MHz | ff_hot, 1.62 V | met |
+| frequency at 50 uA (f_hi) | at least 50 MHz | 52.99 MHz | ss_hot, 1.98 V | met |
+| linearity | at most 3 % of span | 1.38 % | ss_hot, 1.62 V | met |
+| linearity over 10 mismatch samples | at most 3 % of span | 1.62 % | tt, sample 9 | met |
+| frequency shift, 1.62 to 1.98 V at 22 uA | at most 25 % | 15.2 % | ss_hot | met |
+| start-up cycles after a 1 us supply ramp | at most 20 | 11.3 | ss_cold | met |
 | pulses once settled | 1 | 1 | all | met |
-| bias loop phase margin | at least 60 deg | 70.6 deg | tt | met |
-| power at 50 MHz | at most 0.9 mW | 1.094 mW | tt | missed |
-| charge-path saving against constant bias | at least 25 % | 26.9 % | tt | met |
-| model against transistors | at most 2 % | 3.472 % | ff_hot | missed |
-| jitter, cycle to cycle, estimate (stretch) | at most 10 ps | 33.6 ps | tt | missed |
-| switched against constant bias at equal current (stretch) | at most 1 % | 1.88 % | tt | missed |
-| pin headroom in the tuning sweep (project row) | at least 0.3 V | 0.312 V | ss_cold, 1.62 V | met |
-| pin current against request (project row) | at most 1 % | 0.74 % | ss_cold, 1.62 V | met |
-| tail release within two thirds of its window (project row) | at most 66.7 % | 65.2 % | ss_hot, 1.62 V | met |
-| drawn stage, a sixth of its longest step at 50 uA (`lewsaw_stage`) | at least 50 MHz | 51.2 MHz | ss_hot, 1.98 V | met |
+| bias loop phase margin | at least 60 deg | 71.7 deg | tt | met |
+| power at 50 MHz | at most 0.9 mW | 0.721 mW | tt | met |
+| charge-path saving against constant bias | at least 25 % | 26.5 % | tt | met |
+| model against transistors | at most 2 % | 5.076 % | ss_hot | missed |
+| jitter, cycle to cycle, estimate (stretch) | at most 10 ps | 39.5 ps | tt | missed |
+| switched against constant bias at equal current (stretch) | at most 1 % | 0.36 % | tt | met |
+| pin headroom in the tuning sweep (project row) | at least 0.3 V | 0.318 V | ss_cold, 1.62 V | met |
+| pin current against request (project row) | at most 1 % | 0.72 % | ss_cold, 1.62 V | met |
+| tail release within two thirds of its window (project row) | at most 66.7 % | 64.9 % | ss_cold, 1.62 V | met |
+| drawn stage, a sixth of its longest step at 50 uA (`lewsaw_stage`) | at least 50 MHz | 50.43 MHz | ss_hot, 1.98 V | met |
 | drawn ring with the other blocks, single-ramp operation (`lewsaw_ring`) | 1 | 1 | all | met |
 
+Power at 50 MHz splits into 0.398 mW on the ring's avdd, 0.097 mW in the
+bias, 0.013 mW in the divider, 0.145 mW on dvdd and 0.068 mW at the pin. The
+saving row judges the charge path, the six stages' avdd current at the
+ring's port, switched against constant bias at the same frequency: 130.3
+against 177.2 uA at 29.9 MHz. Over the whole avdd the saving is 20.3 %,
+because switching costs the bias follower 4.0 uA more on avdd to recharge
+the tail gates. The switch logic draws 18.0 uA more on dvdd, which neither
+saving counts.
+
 The model row compares the model bench's model with the extracted ring at
-five currents. It reads 2.653 % at tt, 2.821 % at ss_cold, 3.445 % at
-ss_hot and 3.472 % at ff_hot, slow at low current. The jitter figure is an
-estimate from .noise, with the switched tail's flicker reduced by the duty
-cycle only (33.58 ps with the 5 and 8 dB bound).
+five currents. It reads 2.550 % at tt, 1.357 % at ss_cold, 1.728 % at
+sf_cold, 5.076 % at ss_hot and 1.531 % at ff_hot, slow at every current at
+ss_hot. The model is rebuilt on the new stage in later work. The jitter
+figure is an estimate from .noise, with the switched tail's flicker reduced
+by the duty cycle only (39.53 ps with the 5 and 8 dB bound).
 
 Both drawn cells have no DRC error in KLayout or Magic and match their
-schematics in netgen. The stage is 1419 um2 and the ring 13900 um2, with
-48.7 fF of wiring on each ramp (`signoff extract` of the ring). Each configuration's planted
-fault is caught: the output latch reset from the wrong stage fails
-function_tt, a folded sink in the bias block drawn ten times too long (which
-moves the model's frequency by about 5 %) fails bias_stability, and a
-missing via on one ramp tap fails the ring's LVS. The
+schematics in netgen. The stage is 1097 um2 and the ring 11077 um2, with
+25.2 fF of wiring on each ramp (`signoff extract` of the ring), and the
+5.3 um ramp MIM is 42.9 to 57.3 % of the ramp node over the corners (model
+bench). Each configuration's planted fault is caught: the output latch
+reset from the wrong stage fails function_tt, a folded sink in the bias
+block drawn ten times too long (which moves the model's frequency) fails
+bias_stability, and a missing via on one ramp tap fails the ring's LVS. The
 rows still missed, and every part not yet built, are listed in
 `signoff/pending` with their figures. The long sweeps (range crossings,
 starts from static states, 50 mismatch samples) are recorded in
-`doc/sweeps/`. Of the crossings, only sf at -40 C and 1.62 V misses: f(50 uA)
-is 39.4 MHz and the linearity 3.25 % of span there, and the case is on the
-pending list. Every start from a static or two-pulse state settled to one
-pulse within 9.0 cycles, and the 50 mismatch samples at tt read at most
-2.38 % of span. The datasheet in `doc/datasheet.md` has the curves.
+`doc/sweeps/`. Every crossing of process, temperature, supply and passives met every row it ran (f(50 uA) at least 52.42 MHz at sf, 125 C, 1.98 V, linearity at most 1.64 % of span), every start from a static, all-high or two-pulse state settled to one pulse within 10.05 cycles at the five corners, and the 50 mismatch samples at tt read at most 1.63 % of span. The datasheet in `doc/datasheet.md` has the curves.
 
 ![stage layout](doc/img/stage_layout.png)
 
@@ -123,14 +130,15 @@ each part of the specification not yet built.
 | `make layout` | draws the stage and ring GDS into `build/gds/` from the sizes in the stage schematic |
 | `make images` | draws the layout and redraws its pictures in `doc/img/` |
 
-The last whole CI run (`.ci/run` in a clean clone of commit 9dcf9b4, with
-an empty HOME) passed, and its `make signoff` took 467 s of wall time and
-49.2 core-minutes on 8 cores (CPU time of the three runs, including the
-model bench at every corner, the planted faults and the layout checks),
-inside the budget of 60 core-minutes that keeps CI under 30 minutes on 2
-cores. The run of commit 61e555c read 493 s and 50.3 core-minutes, with the
-same figures. Earlier runs on the same machine read 50.6 to 58.9 core-minutes
-without the model bench, so the margin moves with the machine's load.
+The last whole CI run (`.ci/run` in a clean clone of commit 62d07c6, with
+an empty HOME) passed, and its `make signoff` took 483 s of wall time and
+52.9 core-minutes on 8 cores (CPU time of the three runs at five corners,
+including the model bench at every corner, the planted faults and the layout
+checks), inside the budget of 60 core-minutes that keeps CI under 30 minutes
+on 2 cores. The `make signoff` of commit ae991cf, with the fixture current
+then at 25 uA, read 447 s and 47.5 core-minutes. Earlier runs at four corners
+on the same machine read 49.2 to 58.9 core-minutes, so the margin moves with
+the machine's load.
 
 The IP has no synthesised logic: the switches, inverters and latch are
 transistor-level parts of the stage and output blocks, so there is no
