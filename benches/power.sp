@@ -42,7 +42,7 @@ while run < 3
   let request = currents[run]
   alter iref dc = $&request
 
-* window and step from the lowest corner gain, about 0.9 MHz/uA
+* window and step for a gain down to 0.9 MHz/uA, under the lowest corner's
   let period = 1 / (0.9e12 * request)
   let step = period / 300
   let finish = 6.5 * period

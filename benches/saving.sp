@@ -46,7 +46,7 @@ while run < 4
   alter iref dc = $&request
   alter vsbn dc = $&level
 
-* window and step from the lowest corner gain, about 0.9 MHz/uA
+* window and step for a gain down to 0.9 MHz/uA, under the lowest corner's
   let period = 1 / (0.9e12 * request)
   let step = period / 300
   let finish = 8.5 * period
