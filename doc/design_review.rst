@@ -183,8 +183,8 @@ answers it and the run that covers it. Rows marked serious have a run in CI.
        by the lowest gain over the corners, and faults aim at the shortest
        bench that catches them. No corner, sample or row is dropped.
      - ``make signoff`` prints its wall time and core-minutes, and the
-       README records them (52.9 core-minutes and 483 s on 8 cores in the
-       clean-clone CI run of commit 62d07c6, at five corners with the ring
+       README records them (49.6 and 52.9 core-minutes, 471 and 483 s on 8
+       cores, in the clean-clone CI runs of commits 2d65f13 and 62d07c6, at five corners with the ring
        extracted and the model bench at every corner). The model's fault
        reruns only the bias bench, a few seconds a corner.
    * - R17
@@ -273,9 +273,9 @@ answers it and the run that covers it. Rows marked serious have a run in CI.
      - moderate
      - The tune bench runs five periods at the lowest gain, one for
        settling and three measured, in place of seven.
-     - ``make signoff`` with five corners: 483 s and 52.9 core-minutes on 8
-       cores in the clean-clone CI run of commit 62d07c6, recorded in the
-       README.
+     - ``make signoff`` with five corners: 471 s and 49.6 core-minutes on 8
+       cores in the clean-clone CI run of commit 2d65f13 (483 s and 52.9 at
+       62d07c6), recorded in the README.
    * - R27
      - A follower halved with the tails would break the pin headroom at
        ss_cold, 1.62 V, 50 uA, and slow vbn's recovery.

@@ -130,12 +130,12 @@ each part of the specification not yet built.
 | `make layout` | draws the stage and ring GDS into `build/gds/` from the sizes in the stage schematic |
 | `make images` | draws the layout and redraws its pictures in `doc/img/` |
 
-The last whole CI run (`.ci/run` in a clean clone of commit 62d07c6, with
-an empty HOME) passed, and its `make signoff` took 483 s of wall time and
-52.9 core-minutes on 8 cores (CPU time of the three runs at five corners,
+The last whole CI run (`.ci/run` in a clean clone of commit 2d65f13, with
+an empty HOME) passed with the same figures as that of 62d07c6, and its
+`make signoff` took 471 s of wall time and 49.6 core-minutes on 8 cores (CPU time of the three runs at five corners,
 including the model bench at every corner, the planted faults and the layout
 checks), inside the budget of 60 core-minutes that keeps CI under 30 minutes
-on 2 cores. The `make signoff` of commit ae991cf, with the fixture current
+on 2 cores. The run of 62d07c6 read 483 s and 52.9 core-minutes, and the `make signoff` of commit ae991cf, with the fixture current
 then at 25 uA, read 447 s and 47.5 core-minutes. Earlier runs at four corners
 on the same machine read 49.2 to 58.9 core-minutes, so the margin moves with
 the machine's load.
